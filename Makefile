@@ -1,0 +1,49 @@
+PYTHON_BASE ?= python3
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+BUILD ?= build
+PARAMS ?= cells/primitives.toml
+CELLS := hbt_array guard_ring
+
+.PHONY: all build tech netlists layouts check-ring signoff test update clean
+
+all: build signoff
+
+build: tech netlists layouts
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# TECHNOLOGY
+# The committed technology files are compared with these by signoff's rebuilt check.
+tech: $(VENV)/installed
+	mkdir -p $(BUILD)/tech
+	$(PYTHON) tech/make_tech.py --out $(BUILD)/tech
+
+# SCHEMATICS
+netlists: $(VENV)/installed
+	$(PYTHON) cells/write_netlists.py --params $(PARAMS) --out $(BUILD)/cells
+
+# LAYOUTS
+layouts: $(VENV)/installed
+	$(PYTHON) layout/hbt_array.py --params $(PARAMS) --build $(BUILD)
+	$(PYTHON) layout/guard_ring.py --params $(PARAMS) --build $(BUILD)
+
+check-ring: $(VENV)/installed
+	$(PYTHON) -m ishlay.checks.ring $(BUILD)/gds/guard_ring.gds
+
+signoff: build
+	signoff run signoff/primitives.toml
+
+test: $(VENV)/installed
+	$(PYTHON) -m pytest -q tests
+
+# copies freshly generated technology files and schematics over the committed ones
+update: tech netlists
+	cp $(BUILD)/tech/sg13g2.layermap $(BUILD)/tech/sg13g2_tech.yaml tech/
+	cp $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS))) cells/
+
+clean:
+	rm -rf $(BUILD)

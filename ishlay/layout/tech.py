@@ -1,0 +1,143 @@
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+import laygo2
+from laygo2.object.database import GridLibrary, TemplateLibrary
+from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
+from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+TECH_DIR = Path(__file__).resolve().parents[2] / "tech"
+
+
+class TechError(RuntimeError):
+    pass
+
+
+def read_layermap(path=TECH_DIR / "sg13g2.layermap"):
+    layermap = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as err:
+        raise TechError(f"layer map not readable: {err}") from err
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        tokens = line.split()
+        if len(tokens) != 4 or not tokens[2].isdigit() or not tokens[3].isdigit():
+            raise TechError(f"{path}:{number}: expected 'name purpose layer datatype', got '{line}'")
+        layermap.setdefault(tokens[0], {})[tokens[1]] = (int(tokens[2]), int(tokens[3]))
+    if "Metal1" not in layermap:
+        raise TechError(f"{path}: no Metal1 layer")
+    return layermap
+
+
+def read_tech(path=TECH_DIR / "sg13g2_tech.yaml"):
+    try:
+        tech = yaml.safe_load(Path(path).read_text())
+    except (OSError, yaml.YAMLError) as err:
+        raise TechError(f"technology file not readable: {err}") from err
+    for key in ("grid_nm", "metals", "vias", "device", "grids"):
+        if not isinstance(tech, dict) or key not in tech:
+            raise TechError(f"{path}: no '{key}' section")
+    return tech
+
+
+# VIA TEMPLATES
+
+def via_template(via):
+    """A square via centred on its origin, with both metal pads."""
+    half_cut = via["cut"] // 2
+    half_below = half_cut + via["enclosure_below"]
+    half_above = half_cut + via["enclosure_above"]
+
+    def bbox(params):
+        half = max(half_below, half_above)
+        return np.array([[-half, -half], [half, half]])
+
+    def pins(params):
+        return {}
+
+    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
+        elements = {
+            "cut": Rect(xy=[[-half_cut, -half_cut], [half_cut, half_cut]], layer=[via["name"], "drawing"]),
+            "below": Rect(xy=[[-half_below, -half_below], [half_below, half_below]], layer=[via["below"], "drawing"]),
+            "above": Rect(xy=[[-half_above, -half_above], [half_above, half_above]], layer=[via["above"], "drawing"]),
+        }
+        return VirtualInstance(name=name, libname="ishlay_tech", cellname=f"via_{via['name']}", xy=np.array([0, 0]),
+                               native_elements=elements, shape=shape, pitch=pitch,
+                               unit_size=[2 * half_below, 2 * half_below], pins={}, transform=transform,
+                               params=params)
+
+    return UserDefinedTemplate(name=f"via_{via['name']}", bbox_func=bbox, pins_func=pins, generate_func=generate)
+
+
+# GRIDS
+
+def placement_grid(tech, name="placement"):
+    step = tech["grids"][name]["pitch"]
+    return PlacementGrid(name=name, vgrid=OneDimGrid(name=f"{name}_v", scope=[0, step[0]], elements=[0]),
+                         hgrid=OneDimGrid(name=f"{name}_h", scope=[0, step[1]], elements=[0]))
+
+
+def routing_grid(tech, templates, name):
+    spec = tech["grids"][name]
+    if spec.get("type") != "routing":
+        raise TechError(f"grid '{name}' is not a routing grid")
+    vertical, horizontal = spec["vertical"], spec["horizontal"]
+    extension = {m["name"]: m["width"] for m in tech["metals"]}
+    via = templates[f"via_{spec['via']}"]
+    return RoutingGrid(
+        name=name,
+        vgrid=OneDimGrid(name=f"{name}_v", scope=[0, vertical["pitch"]], elements=[0]),
+        hgrid=OneDimGrid(name=f"{name}_h", scope=[0, horizontal["pitch"]], elements=[0]),
+        vwidth=CircularMapping([vertical["width"]]),
+        hwidth=CircularMapping([horizontal["width"]]),
+        vextension=CircularMapping([extension[vertical["layer"]]]),
+        hextension=CircularMapping([extension[horizontal["layer"]]]),
+        vlayer=CircularMapping([[vertical["layer"], "drawing"]], dtype=object),
+        hlayer=CircularMapping([[horizontal["layer"], "drawing"]], dtype=object),
+        pin_vlayer=CircularMapping([[vertical["layer"], "pin"]], dtype=object),
+        pin_hlayer=CircularMapping([[horizontal["layer"], "pin"]], dtype=object),
+        viamap=CircularMappingArray(elements=np.array([[via]], dtype=object), dtype=object),
+        primary_grid="vertical",
+        vextension0=CircularMapping([extension[vertical["layer"]]]),
+        hextension0=CircularMapping([extension[horizontal["layer"]]]),
+    )
+
+
+class Technology:
+    def __init__(self, tech_path=TECH_DIR / "sg13g2_tech.yaml", layermap_path=TECH_DIR / "sg13g2.layermap"):
+        self.params = read_tech(tech_path)
+        self.layermap = read_layermap(layermap_path)
+        for metal in self.params["metals"]:
+            if metal["name"] not in self.layermap:
+                raise TechError(f"metal '{metal['name']}' of the technology file is not in the layer map")
+        self.templates = TemplateLibrary(name="ishlay_tech")
+        for via in self.params["vias"]:
+            self.templates.append(via_template(via))
+        self.grids = GridLibrary(name="ishlay_tech")
+        self.grids.append(placement_grid(self.params))
+        for name, spec in self.params["grids"].items():
+            if spec.get("type") == "routing":
+                self.grids.append(routing_grid(self.params, self.templates, name))
+
+    def metal(self, name):
+        for metal in self.params["metals"]:
+            if metal["name"] == name:
+                return metal
+        raise TechError(f"no metal '{name}'")
+
+    def via(self, name):
+        for via in self.params["vias"]:
+            if via["name"] == name:
+                return via
+        raise TechError(f"no via '{name}'")
+
+    def gds_layer(self, name, purpose="drawing"):
+        try:
+            return self.layermap[name][purpose]
+        except KeyError:
+            raise TechError(f"layer {name}.{purpose} is not in the layer map") from None

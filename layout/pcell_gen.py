@@ -1,0 +1,75 @@
+# Run under `klayout -zz -r` with KLAYOUT_PATH on the kit's klayout folder.
+# Variables: lib, pcell, params (JSON, values as strings), cell, out, meta.
+import json
+import sys
+
+import pya
+
+PIN_PURPOSE = 2
+LABEL_LAYER = (63, 0)
+
+
+def fail(message):
+    sys.stderr.write(f"pcell_gen: {message}\n")
+    sys.exit(1)
+
+
+def main():
+    params = json.loads(globals().get("params", "{}"))
+    layout = pya.Layout()
+    layout.technology_name = technology
+    library = pya.Library.library_by_name(lib, technology)
+    if library is None:
+        fail(f"library {lib} not found for technology {technology}")
+    declaration = library.layout().pcell_declaration(pcell)
+    if declaration is None:
+        fail(f"no PCell {pcell} in {lib}")
+    known = {p.name for p in declaration.get_parameters()}
+    unknown = sorted(set(params) - known)
+    if unknown:
+        fail(f"{pcell} has no parameters {unknown}")
+
+    variant = layout.create_cell(pcell, lib, params)
+    if variant is None or variant.bbox().empty():
+        fail(f"{pcell} with {params} gave an empty cell (the PCell raised an error)")
+
+    # wrapper cell with the lower-left corner of the PCell at the origin
+    wrapper = layout.create_cell(cell)
+    origin = variant.bbox().p1
+    wrapper.insert(pya.CellInstArray(variant.cell_index(), pya.Trans(-origin.x, -origin.y)))
+    box = wrapper.bbox()
+
+    # pins are the pin-purpose shapes that hold a label of the PCell
+    labels = []
+    label_index = layout.find_layer(*LABEL_LAYER)
+    if label_index is not None:
+        it = wrapper.begin_shapes_rec(label_index)
+        while not it.at_end():
+            if it.shape().is_text():
+                text = it.shape().text.transformed(it.trans())
+                labels.append((text.string, text.x, text.y))
+            it.next()
+    pins = {}
+    counts = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype == 0:
+            region = pya.Region(wrapper.begin_shapes_rec(index))
+            counts[f"{info.layer}/{info.datatype}"] = region.count()
+        if info.datatype != PIN_PURPOSE:
+            continue
+        for polygon in pya.Region(wrapper.begin_shapes_rec(index)).merged().each():
+            for name, x, y in labels:
+                if polygon.inside(pya.Point(x, y)):
+                    b = polygon.bbox()
+                    pins.setdefault(name, []).append({"layer": [info.layer, info.datatype],
+                                                      "xy": [[b.left, b.bottom], [b.right, b.top]]})
+
+    layout.write(out)
+    with open(meta, "w") as handle:
+        json.dump({"cell": cell, "pcell": pcell, "lib": lib, "params": params,
+                   "bbox": [[box.left, box.bottom], [box.right, box.top]], "dbu": layout.dbu,
+                   "pins": pins, "shape_counts": counts}, handle, indent=1)
+
+
+main()

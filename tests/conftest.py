@@ -1,0 +1,23 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+
+def run(args, env=None, cwd=ROOT):
+    return subprocess.run(args, cwd=cwd, env=env or dict(os.environ), capture_output=True, text=True, timeout=600)
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """The primitives built once from the committed parameters into a folder of the test session."""
+    build = tmp_path_factory.mktemp("build")
+    for script in ("layout/hbt_array.py", "layout/guard_ring.py"):
+        result = run([sys.executable, script, "--build", str(build)])
+        assert result.returncode == 0, result.stderr
+    return build

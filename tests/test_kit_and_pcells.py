@@ -1,0 +1,71 @@
+import os
+import sys
+
+import pytest
+
+from ishlay import kit
+from ishlay.layout import pcell
+from tests.conftest import ROOT, run
+
+
+def env_without(*names, **extra):
+    env = {k: v for k, v in os.environ.items() if k not in names}
+    env.update(extra)
+    return env
+
+
+def test_missing_pdk_root_fails_clearly(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
+        kit.kit_root()
+
+
+def test_unknown_kit_fails_clearly(monkeypatch):
+    monkeypatch.setenv("ISHLAY_KIT", "nokit")
+    with pytest.raises(kit.KitError, match="kit 'nokit' is not supported"):
+        kit.kit_root()
+
+
+def test_kit_missing_under_pdk_root_fails_clearly(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="not found under PDK_ROOT"):
+        kit.kit_root()
+
+
+@pytest.mark.parametrize("env", [env_without("PDK_ROOT"), env_without(ISHLAY_KIT="nokit")])
+def test_generator_stops_with_the_kit_message(tmp_path, env):
+    result = run([sys.executable, "layout/hbt_array.py", "--build", str(tmp_path)], env=env)
+    assert result.returncode != 0
+    assert "PDK_ROOT is not set" in result.stderr or "kit 'nokit' is not supported" in result.stderr
+    assert not (tmp_path / "gds" / "hbt_array.gds").exists()
+
+
+def test_pcell_that_raises_fails(tmp_path):
+    with pytest.raises(pcell.PCellError, match="failed to generate"):
+        pcell.generate("npn13G2", {"Nx": 2, "le": "junk"}, "bad", tmp_path)
+    assert not (tmp_path / "bad.gds").exists()
+
+
+def test_unknown_pcell_and_parameter_fail(tmp_path):
+    with pytest.raises(pcell.PCellError, match="no PCell"):
+        pcell.generate("npn99", {}, "bad", tmp_path)
+    with pytest.raises(pcell.PCellError, match="has no parameters"):
+        pcell.generate("npn13G2", {"Nz": 2}, "bad", tmp_path)
+
+
+@pytest.mark.parametrize("nx", [0, 11, "10", 2.0])
+def test_npn_outside_the_model_range_is_refused(tmp_path, nx):
+    with pytest.raises(pcell.PCellError, match="from 1 to 10"):
+        pcell.npn13g2(nx, tmp_path)
+
+
+def test_pcell_failure_stops_the_build(tmp_path):
+    # a kit folder without the PCell library: klayout starts but cannot draw the device
+    fake = tmp_path / "pdk"
+    (fake / "ihp-sg13g2" / "libs.tech" / "klayout").mkdir(parents=True)
+    build = tmp_path / "build"
+    result = run(["make", "layouts", f"BUILD={build}", f"PDK_ROOT={fake}"], env=env_without(PDK_ROOT=str(fake)))
+    assert result.returncode != 0
+    assert "failed to generate" in result.stderr
+    assert not (build / "gds" / "hbt_array.gds").exists()
+    assert not (build / "gds" / "guard_ring.gds").exists()

@@ -1,0 +1,77 @@
+import sys
+
+import klayout.db as kdb
+import pytest
+
+from ishlay.checks import ring
+from tests.cases import ring_cases
+from tests.conftest import run
+
+INSIDE, OUTSIDE = (4000, 2000), (12000, 2000)
+
+
+def problems(path):
+    found, _ = ring.check(path)
+    return found
+
+
+def test_closed_ring_passes(tmp_path):
+    assert problems(ring_cases.draw(tmp_path / "ok.gds")) == []
+
+
+def test_one_grid_step_gap_in_metal1_fails(tmp_path):
+    assert problems(ring_cases.draw(tmp_path / "m1.gds", metal_gap=5))
+
+
+def test_gap_in_activ_fails(tmp_path):
+    assert problems(ring_cases.draw(tmp_path / "activ.gds", activ_gap=5))
+
+
+def test_ring_without_contacts_fails(tmp_path):
+    assert problems(ring_cases.draw(tmp_path / "nocont.gds", contacts=False))
+
+
+def test_ring_without_vss_label_fails(tmp_path):
+    found = problems(ring_cases.draw(tmp_path / "nolabel.gds", label="VDD"))
+    assert found == ["no VSS label on the ring's Metal1"]
+
+
+def test_device_inside_passes(tmp_path):
+    assert problems(ring_cases.draw(tmp_path / "in.gds", devices=[INSIDE])) == []
+
+
+@pytest.mark.parametrize("order", [[INSIDE, OUTSIDE], [OUTSIDE, INSIDE]])
+def test_device_outside_fails_in_either_order(tmp_path, order):
+    found = problems(ring_cases.draw(tmp_path / "out.gds", devices=order))
+    assert len(found) == 1 and "outside the ring" in found[0]
+
+
+def test_missing_layout_is_an_error(tmp_path):
+    with pytest.raises(ring.RingError):
+        ring.check(tmp_path / "absent.gds")
+    assert ring.main([str(tmp_path / "absent.gds")]) == 2
+
+
+def test_garbled_layout_is_an_error(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58this is no stream")
+    with pytest.raises(ring.RingError):
+        ring.check(garbled)
+
+
+def test_built_guard_ring_encloses_built_hbt_array(built, tmp_path):
+    # both cells placed at their own origins, as the generators size them
+    layout = kdb.Layout()
+    layout.read(str(built / "gds" / "guard_ring.gds"))
+    layout.read(str(built / "gds" / "hbt_array.gds"))
+    top = layout.create_cell("both")
+    for name in ("guard_ring", "hbt_array"):
+        top.insert(kdb.CellInstArray(layout.cell(name).cell_index(), kdb.Trans()))
+    layout.write(str(tmp_path / "both.gds"))
+    found, facts = ring.check(tmp_path / "both.gds", "both")
+    assert found == [] and facts["devices"] == 20
+
+
+def test_command_line_fails_on_the_array_alone(built):
+    result = run([sys.executable, "-m", "ishlay.checks.ring", str(built / "gds" / "hbt_array.gds")])
+    assert result.returncode == 1 and "FAIL" in result.stdout
