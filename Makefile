@@ -5,9 +5,9 @@ BUILD ?= build
 PARAMS ?= cells/primitives.toml
 CELLS := hbt_array guard_ring
 
-.PHONY: all build tech netlists layouts check-ring signoff test update clean
+.PHONY: all build tech netlists layouts checks check-ring signoff test update clean
 
-all: build signoff
+all: build checks signoff
 
 build: tech netlists layouts
 
@@ -30,6 +30,10 @@ netlists: $(VENV)/installed
 layouts: $(VENV)/installed
 	$(PYTHON) layout/hbt_array.py --params $(PARAMS) --build $(BUILD)
 	$(PYTHON) layout/guard_ring.py --params $(PARAMS) --build $(BUILD)
+
+# OWN CHECKS
+checks: check-ring $(VENV)/installed
+	for cell in $(CELLS); do $(PYTHON) -m ishlay.checks.latchup $(BUILD)/gds/$$cell.gds || exit 1; done
 
 check-ring: $(VENV)/installed
 	$(PYTHON) -m ishlay.checks.ring $(BUILD)/gds/guard_ring.gds

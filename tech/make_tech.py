@@ -55,7 +55,6 @@ def nm(value_um):
 
 
 def metal_rules(rules, metal):
-    # width, space and the larger of the two via enclosures
     if metal == "Metal1":
         return nm(rules["M1_a"]), nm(rules["M1_b"])
     if metal.startswith("Metal"):
@@ -103,7 +102,7 @@ def build(layers, metals, vias, rules):
     widths = {m["name"]: m["width"] for m in tech["metals"]}
     for i, via in enumerate(vias):
         lower, upper = metals[i], metals[i + 1]
-        # odd metals run horizontally, even metals vertically, as in the kit's digital flow
+        # odd metals run horizontally, even metals vertically
         horizontal, vertical = (lower, upper) if i % 2 == 0 else (upper, lower)
         tech["grids"][f"routing_{lower}_{upper}"] = {
             "type": "routing", "via": via,
@@ -111,8 +110,8 @@ def build(layers, metals, vias, rules):
             "vertical": {"layer": vertical, "pitch": pitches[vertical], "width": widths[vertical]},
         }
 
-    used = set(metals) | set(vias) | {"Activ", "pSD", "Cont", "TEXT", "prBoundary", "EdgeSeal"}
-    missing = sorted(n for n in used if n not in layers and n != "EdgeSeal")
+    used = set(metals) | set(vias) | {"Activ", "pSD", "Cont", "TEXT"}
+    missing = sorted(n for n in used if n not in layers)
     if missing:
         raise SystemExit(f"make_tech: layers missing from the layer properties: {missing}")
     return tech

@@ -31,6 +31,12 @@ def test_ring_without_contacts_fails(tmp_path):
     assert problems(ring_cases.draw(tmp_path / "nocont.gds", contacts=False))
 
 
+@pytest.mark.xfail(strict=True, reason="known miss: one contacted side is enough for the check, "
+                   "so a ring tied on its top side alone passes")
+def test_ring_contacted_on_one_side_only_fails(tmp_path):
+    assert problems(ring_cases.draw(tmp_path / "oneside.gds", contacts_top_only=True))
+
+
 def test_ring_without_vss_label_fails(tmp_path):
     found = problems(ring_cases.draw(tmp_path / "nolabel.gds", label="VDD"))
     assert found == ["no VSS label on the ring's Metal1"]

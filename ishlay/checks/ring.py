@@ -89,10 +89,10 @@ def check(path, cell_name=None, net="VSS"):
 
     problems, facts = [], {"rings": len(rings), "devices": devices.count()}
     if not rings:
-        problems.append("no closed ptap ring with Metal1 and contacts all round")
+        problems.append("no closed ptap ring under closed Metal1 with contacts")
         return problems, facts
 
-    # the ring that encloses the most devices is judged
+    # a ring around every device is judged first, else the largest
     def enclosed(ring):
         return (devices - ring[1]).is_empty()
 

@@ -17,7 +17,7 @@ def _ring(shapes, layer, x0, y0, x1, y1, width, gap=0):
     shapes(layer).insert(kdb.Box(x1, y0, x1 + width, y1))
 
 
-def draw(path, metal_gap=0, activ_gap=0, contacts=True, label="VSS", devices=()):
+def draw(path, metal_gap=0, activ_gap=0, contacts=True, label="VSS", devices=(), contacts_top_only=False):
     """A 10 x 6 um ptap ring with its Metal1 and contacts; devices are emitter boxes (x, y)."""
     layout = kdb.Layout()
     layout.dbu = 0.001
@@ -32,7 +32,8 @@ def draw(path, metal_gap=0, activ_gap=0, contacts=True, label="VSS", devices=())
     _ring(shapes, METAL1, x0 - 20, y0 - 20, x1 + 20, y1 + 20, 460, metal_gap)
     if contacts:
         for x in range(-330, x1 + 200, 340):
-            shapes(CONT).insert(kdb.Box(x, y0 - 330, x + 160, y0 - 170))
+            if not contacts_top_only:
+                shapes(CONT).insert(kdb.Box(x, y0 - 330, x + 160, y0 - 170))
             shapes(CONT).insert(kdb.Box(x, y1 + 170, x + 160, y1 + 330))
     if label:
         shapes(METAL1_TEXT).insert(kdb.Text(label, kdb.Trans(x0 + 2000, y0 - 250)))
