@@ -33,7 +33,10 @@ layouts: $(VENV)/installed
 
 # OWN CHECKS
 checks: check-ring $(VENV)/installed
-	for cell in $(CELLS); do $(PYTHON) -m ishlay.checks.latchup $(BUILD)/gds/$$cell.gds || exit 1; done
+	for cell in $(CELLS); do \
+	  $(PYTHON) -m ishlay.checks.latchup $(BUILD)/gds/$$cell.gds || exit 1; \
+	  $(PYTHON) -m ishlay.checks.wide_space $(BUILD)/gds/$$cell.gds || exit 1; \
+	done
 
 check-ring: $(VENV)/installed
 	$(PYTHON) -m ishlay.checks.ring $(BUILD)/gds/guard_ring.gds

@@ -64,7 +64,7 @@ width is 0.5 um. The built ring encloses the hbt_array.
 Own checks
 ----------
 
-Two checks of our own run on the built layouts (``make checks``).
+Three checks of our own run on the built layouts (``make checks``).
 
 - The ring check finds a ptap ring whose diffusion and Metal1 both close on
   themselves and carry contacts, requires every device marker of the cell
@@ -74,6 +74,16 @@ Two checks of our own run on the built layouts (``make checks``).
   area that reaches the 20 um zone anywhere, so this check is the stricter
   one. The reach is a 64-sided polygon inside the 20 um circle, which errs by
   at most 0.05 um on the safe side.
+- The wide-line check asks for 0.22 um beside Metal1 wider than 0.3 um and
+  0.24 um beside Metal2 to Metal5 wider than 0.39 um, each over a parallel
+  run above 1 um, 0.6 um on Metal1 to Metal5 where width and run both pass
+  10 um, and 5 um beside TopMetal2 wider than 5 um over a run above 50 um.
+  A run is the length over which the wide part of one edge faces the other
+  edge.
+
+On the built cells no wide line comes within these spaces of a neighbour
+over a long run, so the wide-line check passes there without coming near its
+limits. Its limits are exercised by the drawn cases of its tests.
 
 Results
 -------

@@ -48,12 +48,18 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", default="build")
     parser.add_argument("--params", default=str(params.PARAMS))
+    parser.add_argument("--inner-um", nargs=2, type=float, metavar=("WIDTH", "HEIGHT"),
+                        help="clear box inside the ring's pSD, in place of the enclosed cell's outline")
     args = parser.parse_args()
     try:
         section = params.load(args.params)["guard_ring"]
-        margin = round(float(section["margin_um"]) * 1000)
         activ_width = round(float(section["activ_width_um"]) * 1000)
-        inner = enclosed_box(args.build, section["encloses"], margin)
+        if args.inner_um:
+            width, height = (round(v * 1000) for v in args.inner_um)
+            inner = [[0, 0], [width, height]]
+        else:
+            margin = round(float(section["margin_um"]) * 1000)
+            inner = enclosed_box(args.build, section["encloses"], margin)
         build(inner, activ_width, args.build)
     except (params.ParamError, KeyError, TypeError, ValueError, TechError) as err:
         raise SystemExit(f"guard_ring: {err}")

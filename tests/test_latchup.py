@@ -1,7 +1,8 @@
 import pytest
 
+from ishlay.checks.common import LayoutError
+
 from ishlay.checks import latchup
-from ishlay.checks.ring import RingError
 from tests.cases import latchup_cases
 
 
@@ -59,7 +60,7 @@ def test_missing_and_garbled_layouts_are_errors(tmp_path):
     assert latchup.main([str(tmp_path / "absent.gds")]) == 2
     garbled = tmp_path / "garbled.gds"
     garbled.write_text("not a layout")
-    with pytest.raises(RingError):
+    with pytest.raises(LayoutError):
         latchup.check(garbled)
 
 

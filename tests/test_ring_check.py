@@ -1,7 +1,10 @@
+import json
 import sys
 
 import klayout.db as kdb
 import pytest
+
+from ishlay.checks.common import LayoutError
 
 from ishlay.checks import ring
 from tests.cases import ring_cases
@@ -53,7 +56,7 @@ def test_device_outside_fails_in_either_order(tmp_path, order):
 
 
 def test_missing_layout_is_an_error(tmp_path):
-    with pytest.raises(ring.RingError):
+    with pytest.raises(LayoutError):
         ring.check(tmp_path / "absent.gds")
     assert ring.main([str(tmp_path / "absent.gds")]) == 2
 
@@ -61,7 +64,7 @@ def test_missing_layout_is_an_error(tmp_path):
 def test_garbled_layout_is_an_error(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58this is no stream")
-    with pytest.raises(ring.RingError):
+    with pytest.raises(LayoutError):
         ring.check(garbled)
 
 
@@ -81,3 +84,19 @@ def test_built_guard_ring_encloses_built_hbt_array(built, tmp_path):
 def test_command_line_fails_on_the_array_alone(built):
     result = run([sys.executable, "-m", "ishlay.checks.ring", str(built / "gds" / "hbt_array.gds")])
     assert result.returncode == 1 and "FAIL" in result.stdout
+
+
+def test_ring_of_a_given_size(tmp_path):
+    result = run([sys.executable, "layout/guard_ring.py", "--build", str(tmp_path), "--inner-um", "10", "6"])
+    assert result.returncode == 0, result.stderr
+    report = json.loads((tmp_path / "gds" / "guard_ring.json").read_text())
+    # Activ 0.5 um plus pSD 0.1 um beyond it on the outer edge, and 0.1 um of pSD inside
+    assert report["bbox_nm"] == [[-700, -700], [10700, 6700]]
+    found, facts = ring.check(tmp_path / "gds" / "guard_ring.gds")
+    assert found == [] and facts["rings"] == 1
+
+
+def test_ring_too_small_for_its_width_fails(tmp_path):
+    result = run([sys.executable, "layout/guard_ring.py", "--build", str(tmp_path), "--inner-um", "1", "1"])
+    assert result.returncode != 0 and "too small" in result.stderr
+    assert not (tmp_path / "gds" / "guard_ring.gds").exists()

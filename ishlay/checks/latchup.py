@@ -1,22 +1,14 @@
 """Every part of an N+ area outside a well must lie within 20 um of a substrate tie (LU.b)."""
-import argparse
 import math
 import sys
 
 import klayout.db as kdb
 
-from ishlay.checks.ring import RingError, load
+from ishlay.checks.common import load, main as run_check, region as _region
 
 ACTIV, PSD, NSD_BLOCK, NWELL, CONT = (1, 0), (14, 0), (7, 21), (31, 0), (6, 0)
 TIE_DISTANCE_NM = 20000
 CIRCLE_POINTS = 64  # reach polygon inscribed in the 20 um circle, so the check errs by at most 0.05 um, on the safe side
-
-
-def _region(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def reach(distance):
@@ -52,20 +44,7 @@ def check(path, cell_name=None, distance=TIE_DISTANCE_NM):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
-    parser.add_argument("--cell")
-    args = parser.parse_args(argv)
-    try:
-        problems, facts = check(args.gds, args.cell)
-    except RingError as err:
-        print(f"latch-up: ERROR {err}")
-        return 2
-    detail = ", ".join(f"{k} {v}" for k, v in facts.items())
-    for problem in problems:
-        print(f"latch-up: {problem}")
-    print(f"latch-up: {'FAIL' if problems else 'PASS'} {args.gds} ({detail})")
-    return 1 if problems else 0
+    return run_check("latch-up", check, __doc__, argv)
 
 
 if __name__ == "__main__":

@@ -1,25 +1,14 @@
 """Finds the closed ptap guard ring of a layout and checks that it encloses every device."""
-import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as kdb
+
+from ishlay.checks.common import load, main as run_check, region as _region
 
 ACTIV, PSD, NWELL, CONT, METAL1 = (1, 0), (14, 0), (31, 0), (6, 0), (8, 0)
 METAL1_LABELS = ((8, 25), (8, 2), (8, 1))
 # device markers: emitter windows, MOS gates (GatPoly on Activ), poly resistors, MIM plates
 EMWIND, GATPOLY, RES_MARK, MIM = (33, 0), (5, 0), (24, 0), (36, 0)
-
-
-class RingError(RuntimeError):
-    pass
-
-
-def _region(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def _labels(layout, cell, name):
@@ -39,27 +28,6 @@ def _labels(layout, cell, name):
 
 def _hull(polygon):
     return kdb.Region(kdb.Polygon(list(polygon.each_point_hull())))
-
-
-def load(path, cell_name=None):
-    path = Path(path)
-    if not path.is_file():
-        raise RingError(f"{path}: no such layout")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as err:
-        raise RingError(f"{path}: not readable as a layout: {err}") from None
-    if cell_name:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise RingError(f"{path}: no cell {cell_name}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise RingError(f"{path}: expected one top cell, found {len(tops)}")
-        cell = tops[0]
-    return layout, cell
 
 
 def check(path, cell_name=None, net="VSS"):
@@ -110,24 +78,7 @@ def check(path, cell_name=None, net="VSS"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
-    parser.add_argument("--cell")
-    parser.add_argument("--net", default="VSS")
-    args = parser.parse_args(argv)
-    try:
-        problems, facts = check(args.gds, args.cell, args.net)
-    except RingError as err:
-        print(f"ring check: ERROR {err}")
-        return 2
-    detail = ", ".join(f"{k} {v}" for k, v in facts.items())
-    if problems:
-        for problem in problems:
-            print(f"ring check: {problem}")
-        print(f"ring check: FAIL {args.gds} ({detail})")
-        return 1
-    print(f"ring check: PASS {args.gds} ({detail})")
-    return 0
+    return run_check("ring check", check, __doc__, argv)
 
 
 if __name__ == "__main__":
