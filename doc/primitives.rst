@@ -44,10 +44,16 @@ LNA's Q1, two devices with Nx = 10.
 The collector, base and emitter pins of the PCell are collinear from one
 device to the next, so each strap is the PCell's own pin shape extended
 across the gap between devices. The npn13G2 cell carries a closed ptap ring
-without contacts. We contact its top and bottom sides with Metal1 ties and
-join the two ties through Metal2 at both ends of the row, on the Metal1 and
-Metal2 routing grid. The tie rows sit on Metal1 tracks, which sets the
-row's vertical offset of 240 nm.
+without contacts. The generator reads that ring from the drawn PCell,
+contacts its top and bottom sides with Metal1 ties and joins the two ties
+through Metal2 over the ring's left and right sides at both ends of the row,
+on the Metal1 and Metal2 routing grid. The tie rows sit on Metal1 tracks,
+which sets the row's vertical offset of 240 nm.
+
+Besides the built size, the sizes 1 x Nx = 1, 3 x Nx = 4 and 4 x Nx = 10
+passed signoff's drc and lvs on 2026-12-23, each built in place of the
+default and run with ``signoff run signoff/primitives.toml --only drc,lvs``.
+CI builds and signs off the default size only.
 
 The schematic writes one subcircuit instance for each device, because
 ngspice can drop an m= on a subcircuit. The substrate node bn of every

@@ -16,24 +16,28 @@ from ishlay.layout import pcell  # noqa: E402
 from ishlay.layout.export import GdsWriter  # noqa: E402
 from ishlay.layout.tech import Technology  # noqa: E402
 
-# The kit's npn13G2 cell carries a closed ptap ring (Activ in pSD) without contacts. The ties below
-# contact its top and bottom sides, which lie 500 nm wide at these heights inside the cell.
-RING_BOTTOM = (200, 700)
-RING_TOP_FROM_TOP = (700, 200)  # distances of the top side's edges from the cell's top
-RING_INSET_X = 200
-
-
 def tie_rows(tech, bottom, top):
     """Contact centres of the two tie rows, both on Metal1 tracks of the Metal1/Metal2 routing grid."""
-    pitch = tech.metal("Metal1")["pitch"]
+    grid, pitch = tech.params["grid_nm"], tech.metal("Metal1")["pitch"]
     reach = tech.params["device"]["cont"] // 2 + tech.params["device"]["activ_enclosure_cont"]
-    low = [y for y in range(bottom[0] + reach, bottom[1] - reach + 1, 5)]
-    high = [y for y in range(top[0] + reach, top[1] - reach + 1, 5)]
+    low = range(bottom[0] + reach, bottom[1] - reach + 1, grid)
+    high = range(top[0] + reach, top[1] - reach + 1, grid)
     for y_low in low:
         for y_high in high:
             if (y_high - y_low) % pitch == 0:
                 return y_low, y_high
     raise SystemExit("hbt_array: no pair of tie rows fits the Metal1 track pitch")
+
+
+def contact_row(left, right, tech):
+    """Contact centres along [left, right] of Activ, centred, at the minimum pitch."""
+    dev = tech.params["device"]
+    cont, pitch = dev["cont"], dev["cont"] + dev["cont_space"]
+    span = right - left - 2 * dev["activ_enclosure_cont"]
+    count = (span - cont) // pitch + 1
+    first = left + dev["activ_enclosure_cont"] + (span - (count - 1) * pitch - cont) // 2 + cont // 2
+    grid = tech.params["grid_nm"]
+    return [((first + k * pitch) // grid) * grid for k in range(count)]
 
 
 def build(count, nx, build_dir):
@@ -47,8 +51,11 @@ def build(count, nx, build_dir):
     dev = tech.params["device"]
     m1_pitch = tech.metal("Metal1")["pitch"]
 
-    # tie rows on Metal1 tracks, found in cell coordinates, then the row shifted up onto the tracks
-    y_low, y_high = tie_rows(tech, RING_BOTTOM, (height - RING_TOP_FROM_TOP[0], height - RING_TOP_FROM_TOP[1]))
+    # The kit's npn13G2 cell carries a closed ptap ring (Activ in pSD) without contacts. The ties contact
+    # its top and bottom sides on Metal1 tracks, found in cell coordinates, and the row shifts onto them.
+    (ring_x0, ring_y0), (ring_x1, ring_y1) = device["activ_rings"][0]["outer"]
+    (hole_x0, hole_y0), (hole_x1, hole_y1) = device["activ_rings"][0]["inner"]
+    y_low, y_high = tie_rows(tech, (ring_y0, hole_y0), (hole_y1, ring_y1))
     shift = (-y_low) % m1_pitch
     y_low, y_high = y_low + shift, y_high + shift
 
@@ -70,24 +77,21 @@ def build(count, nx, build_dir):
     # SUBSTRATE TIE
     half_cont = dev["cont"] // 2
     m1_half = half_cont + dev["metal1_enclosure_cont"]
-    x_left, x_right = RING_INSET_X, count * width - RING_INSET_X
-    cont_pitch = dev["cont"] + dev["cont_space"]
+    x_left, x_right = ring_x0, (count - 1) * width + ring_x1
     for y in (y_low, y_high):
         design.append(Rect(xy=[[x_left, y - m1_half], [x_right, y + m1_half]], layer=["Metal1", "drawing"],
                            name=f"tie_m1_{y}"))
         for i in range(count):
-            first = i * width + RING_INSET_X + dev["activ_enclosure_cont"] + half_cont + 30
-            last = (i + 1) * width - RING_INSET_X - dev["activ_enclosure_cont"] - half_cont
-            for k, x in enumerate(range(first, last + 1, cont_pitch)):
+            for k, x in enumerate(contact_row(i * width + ring_x0, i * width + ring_x1, tech)):
                 design.append(Rect(xy=[[x - half_cont, y - half_cont], [x + half_cont, y + half_cont]],
                                    layer=["Cont", "drawing"], name=f"tie_cont_{i}_{y}_{k}"))
 
-    # the two tie rows meet through Metal2 at both ends of the row
+    # the two tie rows meet through Metal2 over the ring's left and right sides
     route = tech.grids["routing_Metal1_Metal2"]
     m2_pitch = tech.metal("Metal2")["pitch"]
-    ring_centre = (RING_INSET_X + RING_INSET_X + 500) // 2
-    columns = [round(ring_centre / m2_pitch), round((count * width - ring_centre) / m2_pitch)]
-    for column in columns:
+    sides = [(ring_x0 + hole_x0) / 2, (count - 1) * width + (hole_x1 + ring_x1) / 2]
+    for side in sides:
+        column = round(side / m2_pitch)
         design.route(grid=route, mn=[[column, y_low // m1_pitch], [column, y_high // m1_pitch]], via_tag=[True, True])
 
     # PINS

@@ -65,11 +65,21 @@ def main():
                     pins.setdefault(name, []).append({"layer": [info.layer, info.datatype],
                                                       "xy": [[b.left, b.bottom], [b.right, b.top]]})
 
+    # closed rings on Activ (the npn13G2's substrate ring), as outer and inner boxes
+    rings = []
+    activ = layout.find_layer(1, 0)
+    if activ is not None:
+        for polygon in pya.Region(wrapper.begin_shapes_rec(activ)).merged().each():
+            if polygon.holes() == 1:
+                outer, inner = polygon.bbox(), pya.Polygon(list(polygon.each_point_hole(0))).bbox()
+                rings.append({"outer": [[outer.left, outer.bottom], [outer.right, outer.top]],
+                              "inner": [[inner.left, inner.bottom], [inner.right, inner.top]]})
+
     layout.write(out)
     with open(meta, "w") as handle:
         json.dump({"cell": cell, "pcell": pcell, "lib": lib, "params": params,
                    "bbox": [[box.left, box.bottom], [box.right, box.top]], "dbu": layout.dbu,
-                   "pins": pins, "shape_counts": counts}, handle, indent=1)
+                   "pins": pins, "shape_counts": counts, "activ_rings": rings}, handle, indent=1)
 
 
 main()

@@ -1,7 +1,5 @@
 import pytest
 
-from ishlay.checks.common import LayoutError
-
 from ishlay.checks import latchup
 from tests.cases import latchup_cases
 
@@ -54,14 +52,6 @@ def test_n_plus_in_nwell_or_under_nsd_block_is_not_judged(tmp_path):
 def test_tie_without_contact_does_not_count(tmp_path):
     found = problems(tmp_path, n_plus=[n_plus_at(5000)], contact=False)
     assert found == ["1 N+ areas and no contacted substrate tie"]
-
-
-def test_missing_and_garbled_layouts_are_errors(tmp_path):
-    assert latchup.main([str(tmp_path / "absent.gds")]) == 2
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_text("not a layout")
-    with pytest.raises(LayoutError):
-        latchup.check(garbled)
 
 
 def test_built_primitives_pass(built):

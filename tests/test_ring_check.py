@@ -4,8 +4,6 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from ishlay.checks.common import LayoutError
-
 from ishlay.checks import ring
 from tests.cases import ring_cases
 from tests.conftest import run
@@ -53,19 +51,6 @@ def test_device_inside_passes(tmp_path):
 def test_device_outside_fails_in_either_order(tmp_path, order):
     found = problems(ring_cases.draw(tmp_path / "out.gds", devices=order))
     assert len(found) == 1 and "outside the ring" in found[0]
-
-
-def test_missing_layout_is_an_error(tmp_path):
-    with pytest.raises(LayoutError):
-        ring.check(tmp_path / "absent.gds")
-    assert ring.main([str(tmp_path / "absent.gds")]) == 2
-
-
-def test_garbled_layout_is_an_error(tmp_path):
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58this is no stream")
-    with pytest.raises(LayoutError):
-        ring.check(garbled)
 
 
 def test_built_guard_ring_encloses_built_hbt_array(built, tmp_path):

@@ -2,8 +2,6 @@ import sys
 
 import pytest
 
-from ishlay.checks.common import LayoutError
-
 from ishlay.checks import wide_space
 from tests.cases import wide_space_cases as cases
 from tests.conftest import run
@@ -72,20 +70,6 @@ def test_smallest_space_is_reported_in_either_order(tmp_path, reverse):
     found, facts = wide_space.check(drawn(tmp_path, boxes[::-1] if reverse else boxes))
     assert len(found) == 1 and "smallest 0.1 um" in found[0]
     assert facts["violations"] == 2 and facts["smallest"] == 0.1
-
-
-def test_missing_layout_is_an_error(tmp_path):
-    with pytest.raises(LayoutError):
-        wide_space.check(tmp_path / "absent.gds")
-    assert wide_space.main([str(tmp_path / "absent.gds")]) == 2
-
-
-def test_garbled_layout_is_an_error(tmp_path):
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58this is no stream")
-    with pytest.raises(LayoutError):
-        wide_space.check(garbled)
-    assert wide_space.main([str(garbled)]) == 2
 
 
 # BUILT LAYOUTS

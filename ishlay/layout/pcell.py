@@ -54,6 +54,8 @@ def npn13g2(nx, out_dir):
     missing = sorted({"C", "B", "E"} - set(meta["pins"]))
     if missing:
         raise PCellError(f"{cell}: no pin shapes found for {missing}")
+    if len(meta["activ_rings"]) != 1:
+        raise PCellError(f"{cell}: expected one closed substrate ring on Activ, found {len(meta['activ_rings'])}")
     meta["gds"] = str(Path(out_dir) / f"{cell}.gds")
     return meta
 
