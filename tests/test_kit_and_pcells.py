@@ -5,7 +5,7 @@ import pytest
 
 from ishlay import kit
 from ishlay.layout import pcell
-from tests.conftest import ROOT, run
+from tests.conftest import run
 
 
 def env_without(*names, **extra):

@@ -2,7 +2,6 @@ from pathlib import Path
 
 import numpy as np
 import klayout.db as kdb
-import laygo2
 from laygo2.object.physical import Instance, Pin, Rect, Text, VirtualInstance
 
 
@@ -85,7 +84,7 @@ class GdsWriter:
                 raise ExportError(f"{item.name}: element of type {type(element).__name__} not exported")
 
     def _pin(self, top, pin):
-        name, purpose = pin.layer[0], pin.layer[1]
+        name = pin.layer[0]
         box = _box(pin.xy)
         top.shapes(self.layer(name, "pin")).insert(box)
         top.shapes(self.layer(name, "drawing")).insert(box)

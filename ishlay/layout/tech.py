@@ -3,10 +3,9 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-import laygo2
 from laygo2.object.database import GridLibrary, TemplateLibrary
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
-from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.physical import Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
 TECH_DIR = Path(__file__).resolve().parents[2] / "tech"
