@@ -137,9 +137,9 @@ key until its test exists.
 Cases from a second review of the plan
 --------------------------------------
 
-We found two more cases by reading the plan and the specification, and nothing
-was simulated for them. Both concern the LNA, which is not built yet, so no
-simulation could show them. Each is entered as a rule for the LNA and kept on
+Two more cases were found by reading the plan and the specification, and
+nothing was simulated for them. Both concern the LNA, which is not built yet,
+so no block exists on which a simulation could show them. Each is entered as a rule for the LNA and kept on
 the pending list of sign-off under its key.
 
 .. list-table::

@@ -5,11 +5,11 @@ ishlay is a set of layout primitives for the npn13G2 HBT of the IHP SG13G2 proce
 ## Set-up on a fresh machine
 
 ```
-make          # the main job: builds every technology file, netlist and layout, then runs signoff
+make          # the main job: builds every technology file, netlist and layout, runs the own checks, then signoff
 make test     # the tests
 ```
 
-`make` creates a Python virtual environment in .venv from requirements.txt on its first run. `make build` builds without signing off, and `make update` copies freshly generated technology files and schematics over the committed ones.
+`make` creates a Python virtual environment in .venv from requirements.txt on its first run. `make build` builds without signing off, `make checks` runs the own layout checks (guard ring, latch-up distance, wide-line spacing) on the built cells, and `make update` copies freshly generated technology files and schematics over the committed ones.
 
 ## What the project needs on the machine
 
@@ -51,4 +51,4 @@ The parameters live in cells/primitives.toml, which both the schematic writer (c
 
 ## CI
 
-`.ci/run` installs the Python packages into .venv, builds from source, runs `make test`, runs `signoff run signoff/primitives.toml` whole, prints signoff/pending and fails when the sign-off run ends in FAIL or ERROR.
+`.ci/run` installs the Python packages into .venv, builds from source, runs `make checks` and `make test`, runs `signoff run signoff/primitives.toml` whole, prints signoff/pending and fails when the sign-off run ends in FAIL or ERROR.
