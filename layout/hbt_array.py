@@ -5,7 +5,6 @@ import json
 import sys
 from pathlib import Path
 
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from laygo2.object.database import Design  # noqa: E402
 from laygo2.object.physical import Pin, Rect  # noqa: E402
@@ -46,7 +45,7 @@ def build(count, nx, build_dir):
                    for purpose, v in purposes.items()}
     template = pcell.native_template(device, layer_names)
     (x0, y0), (x1, y1) = device["bbox"]
-    width, height = x1 - x0, y1 - y0
+    width = x1 - x0
     dev = tech.params["device"]
     m1_pitch = tech.metal("Metal1")["pitch"]
 

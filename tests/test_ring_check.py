@@ -47,6 +47,12 @@ def test_device_inside_passes(tmp_path):
     assert problems(ring_cases.draw(tmp_path / "in.gds", devices=[INSIDE])) == []
 
 
+@pytest.mark.parametrize("x, fails", [(9950, False), (9955, True)])
+def test_device_at_the_ring_inner_edge(tmp_path, x, fails):
+    # the case ring's inner edge (Metal1 over ptap) lies at x = 10020 nm, and an emitter box is 70 nm wide
+    assert bool(problems(ring_cases.draw(tmp_path / "edge.gds", devices=[(x, 2000)]))) == fails
+
+
 @pytest.mark.parametrize("order", [[INSIDE, OUTSIDE], [OUTSIDE, INSIDE]])
 def test_device_outside_fails_in_either_order(tmp_path, order):
     found = problems(ring_cases.draw(tmp_path / "out.gds", devices=order))
