@@ -467,3 +467,168 @@ under ishlay:miss in signoff/pending. The ring check still passes a ring
 contacted on one side only, the latch-up check flags a legal corner 0.5 nm
 inside its circle, and the wide-line check loses a line 0.06 nm wider than
 its limit at a slope of 5 in 1.
+
+Review of the LNA layout plan
+-----------------------------
+
+A later round ("Design review of the architecture", section Review of the LNA
+layout plan) read the requirements, the plan with its sections LNA layout and
+CI time, and the committed LNA with its figures. It showed five faults by hand
+calculation on the committed point and the extracted primitives, and the plan
+was fixed for each. No limit was eased. The figures of the failing cases are
+the review's, except those it takes from the project. These are the 55 pH of
+benches/ground_lead.py ("LNA", section Ground), MPR's width of 46 um in the
+committed netlist, the VCE figures of findings 5 and 7 under Findings
+above and S11's
+-10.87 dB ("LNA", section Results). The CI times are the plan's own (section
+CI time). The LNA has no layout yet, so every finding below is open until the
+Release 2 step named under "Covered by" is done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 13 7 24 19 24 10
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - S11 fails once the input capacitor is extracted
+     - blocker
+     - The extracted cmim_array holds about 8.5 fF per unit from the bottom
+       plate to VSS and 2.3 fF from the top plate, and the kit's cap_cmim
+       model holds neither. Cin's 16 units therefore add about 0.14 to
+       0.17 pF at RFIN. At the fast corner, -40 C and 6 GHz, Zin moves from
+       28.6 - j7.1 ohm (-10.87 dB) to about 25.4 - j11.2 ohm, and S11 to
+       about -9.0 dB.
+     - The sizing model and the schematic carry every array's plate
+       capacitance per unit, and the match is re-centred before the layout
+       is drawn. The extracted capacitance of the input node is printed
+       beside the model's value (the plan, section LNA layout).
+     - Release 2, step 4: the sizing carries each array's plate capacitance
+       per unit from the extracted cmim_array and prints S11 with it.
+     - open
+   * - 2
+     - Stability rests on a ground inductance that nothing extracts
+     - major
+     - mu falls below 1 above 55 pH between VSS and ground (fast, -40 C). A
+       TopMetal2 return 10 um wide and 100 um long has about 65 pH, and
+       Magic extracts R and C only, so the stability rows pass whatever the
+       drawn ground path is.
+     - Cb's return and Q1's ring are drawn straight to the VSS pins. An own
+       script estimates that path's inductance from the GDS, and the
+       ground-lead bench is run with it. The tolerated ground inductance is
+       printed for every corner and stated in the datasheet.
+     - On the schematic, benches/ground_lead.py prints the largest ground
+       inductance that keeps mu at 1 or more at five corner and temperature
+       points (55 pH at fast and -40 C to 148 pH at slow and 85 C), and
+       tests/test_ground_lead.py holds its bisection and one run. Release 2,
+       step 8: the ground return estimated from the drawn path, and the
+       ground-lead bench run with it.
+     - open. Only the schematic's tolerance is printed so far.
+   * - 3
+     - The mirror fault never reaches the layout
+     - major
+     - MPR's width is computed in the netlist writer. A layout generator that
+       reads cells/lna.toml would still draw 46 um, the fault's build makes
+       no GDS, and spec:vce, the only entry that catches the fault (1.90 V on
+       the schematic), would then read the unchanged 1.415 V.
+     - One function computes every device size for both views, the patch is
+       planted there, and the fault's build remakes the netlist, the benches
+       and the GDS.
+     - Today the faults mirror_half_s11, mirror_half_s21 and mirror_half_vce
+       of signoff/lna.toml plant tests/faults/mirror_half.patch in the
+       netlist writer and rebuild only the netlist and the benches
+       (``make update-lna``). Release 2, step 5: one sizing function for
+       both views. Release 2, step 8: the layout faults, among them the
+       mirror fault rebuilt with its GDS.
+     - open for the layout. On the schematic the vce entry catches the
+       patch (finding 5 under Findings above).
+   * - 4
+     - The ring check cannot see a deleted inner ring
+     - major
+     - The check passes when any one closed, labelled ring encloses every
+       device. With the block's outer ring in place, deleting Q1's, the
+       sink's or the bias block's ring still passes.
+       test_nested_rings_label_on_the_outer_one_only in
+       tests/test_ring_check.py shows the same on a drawn case, where a
+       device outside the inner ring passes inside the labelled outer one.
+     - The check on lna names each required ring and the devices it must
+       enclose (Q1's, the sink's and the bias block's), and a fault deletes
+       Q1's ring.
+     - ishlay/checks/ring.py judges one ring per cell (case 5 of the cases
+       against the own layout checks above), and the fault ring_removed of
+       signoff/primitives.toml removes the guard_ring primitive's only ring.
+       Release 2, step 8: the layout faults, among them the deletion of
+       Q1's ring. No open step names the check's list of required rings.
+     - open
+   * - 5
+     - The CI-time budget is broken on its own numbers
+     - major
+     - The plan's steps summed to 49 min against a stated 45. The lna run
+       takes 2,280 CPU-s on the schematic, 92 % of it in transients, which is
+       at least 19 min on 2 cores before extraction, and before the layout's
+       eight fault entries each rebuild, extract and simulate.
+     - A CPU-time budget for each step, one extracted run of every bench
+       timed as soon as the first GDS exists, and CI timed on 2 cores. The
+       levers that come first keep the lock's rows, corners and samples,
+       such as the IM3 slope check at one tone pair, shorter settling and
+       fault entries that run only their row's bench (the plan, section CI
+       time).
+     - none yet. The plan times the extracted runs when the first GDS
+       exists, and no open step of Release 2 names this timing.
+     - open
+
+The review also raised four lesser points, and the plan was fixed for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 28 12
+
+   * - Point
+     - Fix
+     - Covered by
+     - Status
+   * - Each ohm of Q1's wiring costs about 0.06 dB of NF against a margin of
+       0.12 dB.
+     - The strap resistances measured from the GDS go into the noise bench's
+       netlist in a run outside CI, and the NF with them is printed.
+     - Release 2, step 6: the strap script (``make straps``) extended to
+       Q1's paths. Release 2, step 8: the wiring's noise.
+     - open
+   * - signoff flattens both views for LVS, so a hierarchical schematic does
+       not make LVS errors point at a block.
+     - The plan says that an LVS error still names flat nets, and the
+       benches' device probes follow the hierarchy.
+     - none (a statement of the plan). The hierarchical schematic is part of
+       Release 2, step 5.
+     - fixed in the plan
+   * - The feasibility study's first area estimate of 15,000 to 19,000 um2
+       left out the supply bypass and the sizing study's larger Cin.
+     - The plan's Area section now gives about 41,000 um2 of MIM for the
+       committed point, twice the area stretch row.
+     - none (a figure of the plan). "LNA", section Open items, gives about
+       40,700 um2 for the committed capacitors.
+     - fixed in the plan
+   * - Start-up resistors drawn in rhigh need rhigh in the schematic as well,
+       because LVS compares device models.
+     - The schematic then uses rhigh too, and the power-up rows are run
+       again.
+     - Release 2, step 5: the bias block ready for layout, with its power-up
+       window. Release 2, step 6: the bias block clean in LVS.
+     - open
+
+A second simulation of the committed point's worst figures, with benches
+written apart from the project's (S11, S21, NF, IIP3 at three tone pairs,
+supply current and VCE), agreed within 0.01 dB, 0.0 % and 0 mV on every
+figure except IIP3. It read IIP3 0.14 to 0.21 dB lower than the ip3 bench.
+The review traces the difference to the bench's default reltol of 1e-3 and
+to its tone level. A cubic of known IIP3 read 0.07 dB high at that tolerance
+and exactly at 1e-5. The second simulation's benches are not in the project.
+The IIP3 figures of this note come from the ip3 bench as committed, which
+sets no reltol, and signoff/lna.toml sets none for it either. The cover is
+Release 2, step 4: the ip3 bench's tolerance tightened and the bench held to
+a cubic of known IIP3. This is open.
