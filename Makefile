@@ -5,7 +5,7 @@ BUILD ?= build
 PARAMS ?= cells/primitives.toml
 CELLS := hbt_array guard_ring rppd_pair hbt_mirror cmim_array shielded_strip
 
-.PHONY: all build tech sizing netlists benches layouts derivation checks check-ring check-strip straps signoff strip-z0 plates noisepar-report test
+.PHONY: all build tech sizing netlists benches layouts derivation checks check-ring check-strip straps signoff strip-z0 plates plates-check noisepar-report test
 .PHONY: update update-lna clean ground-lead attempt mc
 
 all: build checks signoff
@@ -105,6 +105,11 @@ strip-z0: $(VENV)/installed
 plates: $(VENV)/installed
 	$(PYTHON) -m ishlay.sizing.plates --extracted $(BUILD)/signoff/primitives/netlists/cmim_array.spice \
 	  --out cells/cmim_plates.toml
+
+# holds the committed cells/cmim_plates.toml to the last signoff run's cmim_array
+plates-check: $(VENV)/installed
+	$(PYTHON) -m ishlay.sizing.plates --extracted $(BUILD)/signoff/primitives/netlists/cmim_array.spice \
+	  --out cells/cmim_plates.toml --check
 
 # One sizing attempt judged on its own netlist at every corner and temperature without mismatch, written to
 # build/attempts/NAME with the worst figure of every row in summary.txt (doc/lna_sizing.rst). signoff sim exits

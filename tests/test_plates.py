@@ -193,3 +193,14 @@ def test_worst_s11_takes_the_largest_in_both_orders(tmp_path):
                         ("1e9 0.0 -0.5\n3.5e9 0.1 0.0\n6e9 0.2 0.0\n", 1e9)):
         path.write_text(rows)
         assert plates.worst_s11(path, 3) == pytest.approx((20 * math.log10(0.5), where))
+
+
+# COMMITTED DATA AGAINST AN EXTRACTION
+def test_check_holds_a_data_file_to_its_extraction(tmp_path):
+    out = tmp_path / "plates.toml"
+    assert plates.main(["--extracted", str(CASE), "--out", str(out)]) == 0
+    assert plates.main(["--extracted", str(CASE), "--out", str(out), "--check"]) == 0
+    out.write_text(out.read_text().replace("bottom_ff_per_unit = ", "bottom_ff_per_unit = 1"))
+    assert plates.main(["--extracted", str(CASE), "--out", str(out), "--check"]) == 1
+    with pytest.raises(SystemExit, match="not readable"):
+        plates.main(["--extracted", str(CASE), "--out", str(tmp_path / "none.toml"), "--check"])

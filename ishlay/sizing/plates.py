@@ -2,6 +2,7 @@ import argparse
 import math
 import re
 import subprocess
+import sys
 import tempfile
 import tomllib
 from pathlib import Path
@@ -320,9 +321,22 @@ def main(argv=None):
                                                  "written as the LNA sizing's data file.")
     parser.add_argument("--extracted", default=str(EXTRACTED), help="an extracted cmim_array netlist")
     parser.add_argument("--out", default=str(DATA))
+    parser.add_argument("--check", action="store_true", help="compare --out with the values of --extracted")
     args = parser.parse_args(argv)
     try:
         values = read_extracted(args.extracted)
+        if args.check:
+            with tempfile.TemporaryDirectory() as folder:
+                fresh = write_toml(values, args.extracted, Path(folder) / "plates.toml")
+            try:
+                committed = Path(args.out).read_text()
+            except OSError as err:
+                raise PlatesError(f"{args.out}: not readable: {err.strerror}") from None
+            if committed != fresh:
+                print(f"plates: ERROR {args.out} does not hold the values of {args.extracted}", file=sys.stderr)
+                return 1
+            print(f"plates: {args.out} holds the values of {args.extracted}")
+            return 0
         write_toml(values, args.extracted, args.out)
         load(args.out)
     except PlatesError as err:
