@@ -26,7 +26,7 @@ tech: $(VENV)/installed
 # SIZING
 # The LNA's parameters follow from the attempt's choices, the specification and the kit's device data. The
 # committed cells/lna.toml is compared with this one by signoff's rebuilt check.
-ATTEMPT ?= sizing/sink_supply.toml
+ATTEMPT ?= sizing/threshold_knee2.toml
 
 sizing: $(VENV)/installed
 	mkdir -p $(BUILD)/cells
@@ -154,10 +154,12 @@ test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # copies freshly generated technology files, schematics and the derivation report over the committed ones
-update: tech sizing netlists derivation
+# The netlists are written after the new cells/lna.toml is in place, so that lna.spice follows the fresh sizing.
+update: tech sizing derivation
 	cp $(BUILD)/tech/sg13g2.layermap $(BUILD)/tech/sg13g2_tech.yaml tech/
 	cp $(BUILD)/doc/noise_transform.rst doc/
 	cp $(BUILD)/cells/lna.toml cells/
+	$(PYTHON) cells/write_netlists.py --params $(PARAMS) --out $(BUILD)/cells
 	cp $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS) mirror_params strip_params lna)) cells/
 	$(PYTHON) benches/write_dc.py --netlist cells/lna.spice --out benches/dc.sp
 	$(PYTHON) benches/write_startup.py --netlist cells/lna.spice --out benches/startup.sp

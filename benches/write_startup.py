@@ -16,13 +16,14 @@ RAMPS_S = ("10e-9", "100e-6")
 SETTLE_S = "20e-6"   # after the end of each ramp
 POINTS = 5000        # print points of each run; ngspice still steps finer at the ramp's corners
 
-# the branches whose currents must settle, by the HBTs that carry them
-BRANCHES = (("reference", r"xdut\.xqa\w*"), ("q1", r"xdut\.xq1\.xq\d+"), ("q2", r"xdut\.xq2"),
+# the branches whose currents must settle, by the HBTs that carry them: a delta-VBE core's diode QA and a
+# threshold core's feed QF
+BRANCHES = (("reference", r"xdut\.xq[af]\w*"), ("q1", r"xdut\.xq1\.xq\d+"), ("q2", r"xdut\.xq2"),
             ("sink", r"xdut\.xsink\.xq\d+"))
 
 
 def branches(hbts):
-    """{branch: [HBT names]}; the reference is each core's diode QA, a branch of its own."""
+    """{branch: [HBT names]}; the reference is each core's own device, a branch of its own."""
     found = {}
     for branch, pattern in BRANCHES:
         names = [device["name"] for device in hbts if re.fullmatch(pattern, device["name"])]

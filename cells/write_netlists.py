@@ -106,7 +106,13 @@ def rsil(name, first, second, ohm, w_um):
 
 
 def bias_core(core, tag=""):
-    """One delta-VBE core; tag names its devices and nodes apart from another core's."""
+    """One bias core of the kind that core names; tag names its devices and nodes apart from another core's."""
+    if core.get("kind", "delta_vbe") == "threshold":
+        return threshold_core(core, tag)
+    return delta_vbe_core(core, tag)
+
+
+def delta_vbe_core(core, tag=""):
     # BIAS CORE
     # A delta-VBE core sets its current over RP, proportional to absolute temperature where RP is rppd alone. An
     # rsil part of RP, whose resistance rises about 3100 ppm/K, flattens that law.
@@ -135,6 +141,33 @@ def bias_core(core, tag=""):
     return lines
 
 
+def threshold_core(core, tag=""):
+    """A core whose current is an lv NMOS's Vgs over RP. The NMOS threshold and rppd move alike with the process
+    corner, so the current holds its value over the corners far better than a delta-VBE core's."""
+    # THRESHOLD CORE
+    # MN holds RP's top at its own Vgs, and QF, driven from MN's drain, feeds RP from the mirror's diode MP1. More
+    # current raises MN's gate, which pulls QF's base down, so the loop holds I = Vgs / RP.
+    # RD2 keeps MP2 inside its 1.6 V window when MN's drain is low, at the fast corner and 85 C.
+    t = tag
+    lines = [f"* threshold core {tag}".rstrip(), pmos(f"MP1{t}", f"pg{t}", 1, core, f"pg{t}"),
+             resistor(f"RD1{t}", f"pg{t}", f"cf{t}", core["rd1_ohm"], 1),
+             f"XQF{t} cf{t} nb{t} pe{t} VSS {NPN.format(nx=1)}",
+             resistor(f"RP{t}", f"pe{t}", "VSS", core["rp_ohm"], 1),
+             f"XMN{t} nb{t} pe{t} VSS VSS sg13_lv_nmos w={core['nmos_w_um']:g}u l={core['nmos_l_um']:g}u ng=1",
+             pmos(f"MP2{t}", f"d2{t}", 1, core, f"pg{t}"),
+             resistor(f"RD2{t}", f"d2{t}", f"nb{t}", core["rd2_ohm"], 1)]
+    # Start-up as in the delta-VBE core, with QS beside QF, so that it draws the mirror's current through RD1 into
+    # RP's top. Its collector on RD1's lower end keeps its VCE to QF's, where the mirror line itself would give it
+    # 1.58 V at the fast corner and 85 C.
+    lines += [f"* start-up {tag}".rstrip(), pmos(f"MP3{t}", f"sd{t}", 0.25, core, f"pg{t}"),
+              resistor(f"RS1{t}", f"sd{t}", f"st{t}", core["rs1_ohm"], 0.5),
+              resistor(f"RS2{t}", f"st{t}", "VSS", core["rs2_ohm"], 0.5),
+              resistor(f"RU{t}", "VDD", f"su{t}", core["ru_ohm"], 0.5),
+              f"XMNK{t} su{t} st{t} VSS VSS sg13_lv_nmos w=4u l=1u ng=1",
+              f"XQS{t} cf{t} su{t} pe{t} VSS {NPN.format(nx=1)}"]
+    return lines
+
+
 def sink_core(values):
     """The sink's own core where the LNA has one ([sink_core], a law of its own), else None: the core's device
     sizes with the sink core's RP."""
@@ -155,14 +188,25 @@ def lna(values, array, mirror):
         lines += bias_core(sink, "S")
 
     # INPUT STAGE
+    # A threshold share of Q1's replica current comes from the sink's threshold core through MPRT, so that Q1's
+    # current mixes the PTAT law with a law that does not follow the resistor corner.
     replica = q1["ic_ma"] / q1["replica"]
-    lines += ["* Q1 replica and base line", pmos("MPR", "rb", replica / i_core * q1["mirror_scale"], core),
-              f"XQR rb rb er VSS {NPN.format(nx=1)}", resistor("RER", "er", "VSS", q1["re_ohm"] * q1["replica"], 1),
+    share = q1.get("threshold_share", 0.0)
+    if share and not (sink and sink.get("kind") == "threshold"):
+        raise params.ParamError("lna [q1] threshold_share needs a [sink_core] of kind threshold")
+    lines += ["* Q1 replica and base line"]
+    if share < 1:
+        lines += [pmos("MPR", "rb", replica * (1 - share) / i_core * q1["mirror_scale"], core)]
+    if share:
+        lines += [pmos("MPRT", "rb", replica * share / (sink["i_ua"] * 1e-3) * q1["mirror_scale"], sink, "pgS")]
+    lines += [f"XQR rb rb er VSS {NPN.format(nx=1)}", resistor("RER", "er", "VSS", q1["re_ohm"] * q1["replica"], 1),
               resistor("RBB", "rb", "b1", q1["rbb_ohm"], 1)]
     lines += capacitor("CB", "b1", "VSS", q1["cb_pf"])
     lines += ["* Q1", "XQ1 c1 b1 e1 VSS hbt_array", resistor("RE", "e1", "VSS", q1["re_ohm"], 2),
               resistor("RDEG", "e1", "x1", q1["rdeg_ohm"], 20)]
-    lines += capacitor("CDEG", "e1", "x1", q1["cdeg_pf"]) + capacitor("CIN", "x1", "RFIN", q1["cin_pf"])
+    if q1["cdeg_pf"]:
+        lines += capacitor("CDEG", "e1", "x1", q1["cdeg_pf"])
+    lines += capacitor("CIN", "x1", "RFIN", q1["cin_pf"])
     lines += [resistor("RL", "VDD", "c1", q1["rl_ohm"], 2)]
 
     # FOLLOWER

@@ -255,7 +255,11 @@ LNA_SECTIONS = {
     "sink_core": ("i_ua", "rp_ohm", "rp_rsil_ohm"),
 }
 LNA_OPTIONAL = ("sink_core",)  # the sink's own core, with a law of its own; else the sink copies the core
-LNA_ZERO = ("rp_rsil_ohm",)    # no rsil part in RP
+LNA_ZERO = ("rp_rsil_ohm", "threshold_share", "cdeg_pf")  # no rsil part in RP; Q1 on the PTAT core alone; no bypass
+# a core whose current is an lv NMOS's Vgs over an rppd RP, in place of the delta-VBE core's RP entries
+THRESHOLD_CORE = ("i_ua", "kind", "rp_ohm", "rd1_ohm", "nmos_w_um", "nmos_l_um")
+# Q1's share of its replica current taken from a threshold core, which may be absent
+LNA_EXTRA = {("q1", "threshold_share")}
 LNA_INTEGERS = {("q1", "replica"): (1, 64), ("follower", "nx"): (1, 10)}
 # the active pull-down's parts, which a plain follower (pulldown = false) leaves out
 LNA_PULLDOWN = ("rc2_ohm", "cpd_pf")
@@ -264,7 +268,8 @@ LNA_PULLDOWN = ("rc2_ohm", "cpd_pf")
 def lna(params):
     """The LNA's parameters as {section: {name: value}}, every value a positive number (rp_rsil_ohm may be zero),
     the counts integers and pulldown a boolean. With pulldown = false the follower has no Rc2 and no CPD, and their
-    entries must be absent. The section [sink_core] may be absent."""
+    entries must be absent. The section [sink_core] may be absent, and of kind threshold it has an NMOS in place of
+    the rsil part. Q1's threshold_share, from 0 to 1, may be absent."""
     values = {}
     unknown = sorted(set(params) - set(LNA_SECTIONS))
     if unknown:
@@ -276,6 +281,11 @@ def lna(params):
             table = params[section]
         except KeyError:
             raise ParamError(f"lna needs the section [{section}]") from None
+        if section == "sink_core" and "kind" in table:
+            if table["kind"] not in ("delta_vbe", "threshold"):
+                raise ParamError(f"lna [sink_core] kind must be delta_vbe or threshold, got {table['kind']!r}")
+            names = THRESHOLD_CORE if table["kind"] == "threshold" else names + ("kind",)
+        names = names + tuple(name for key, name in sorted(LNA_EXTRA) if key == section and name in table)
         unknown = sorted(set(table) - set(names))
         if unknown:
             raise ParamError(f"lna [{section}] has unknown {', '.join(unknown)}")
@@ -290,7 +300,12 @@ def lna(params):
             if name not in table:
                 raise ParamError(f"lna [{section}] needs {name}")
             value = table[name]
-            if name == "pulldown":
+            if name == "kind":
+                pass
+            elif name == "threshold_share":
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value <= 1:
+                    raise ParamError(f"lna [{section}] threshold_share must be a number from 0 to 1, got {value!r}")
+            elif name == "pulldown":
                 if not isinstance(value, bool):
                     raise ParamError(f"lna [{section}] pulldown must be true or false, got {value!r}")
             elif (section, name) in LNA_INTEGERS:

@@ -412,9 +412,11 @@ def test_startup_deck_reads_every_lv_mos_and_branch_of_the_netlist():
     hbts, mos = write_dc.flatten(ROOT / "cells" / "lna.spice")
     branches, listed_mos = write_startup.listed((ROOT / "benches" / "startup.sp").read_text())
     assert sorted(listed_mos) == sorted(device["name"] for device in mos)
-    cores = [device["name"] for device in hbts if re.fullmatch(r"xdut\.xqa\w*", device["name"])]
-    assert sorted(branches) == sorted(["q1", "q2", "sink"] + [f"reference_{name.split('.')[-1]}" for name in cores])
-    assert len(cores) == 2
+    # one reference branch a core, counted by the cores' mirror diodes MP1
+    cores = [device["name"] for device in mos if re.fullmatch(r"xdut\.xmp1\w*", device["name"])]
+    references = [name for name in branches if name.startswith("reference_")]
+    assert sorted(set(branches) - set(references)) == ["q1", "q2", "sink"]
+    assert len(references) == len(cores) == 2
 
 
 def test_startup_deck_without_a_branch_fails(tmp_path):

@@ -53,7 +53,8 @@ def test_noise_terms_add_up_to_the_noise_figure():
     plan = solve.plan_from(values)
     data = solve.devices(plan, "tt", 27.0, 2.5)
     terms = model.noise_terms(solve.model_values(plan), data, POINT_HZ, 27.0)
-    assert set(terms) == {"q1_collector", "q1_resistance", "q1_base_current", "rdeg", "re", "rl", "follower"}
+    assert set(terms) == {"q1_collector", "q1_resistance", "q1_base_current", "rdeg", "re", "rl", "follower",
+                          "follower_input"}
     assert all(value > 0 for value in terms.values())
     total = 10 * math.log10(1 + sum(terms.values()))
     assert total == pytest.approx(model.noise_figure(solve.model_values(plan), data, POINT_HZ, 27.0))
@@ -122,6 +123,14 @@ def test_common_base_y_gives_the_emitter_impedance():
     expected = 1.018 * 0.025865 / 0.7e-3 + 2.852
     assert abs(1 / y11) == pytest.approx(expected, rel=0.05)
     assert abs(1 / y11) > expected
+
+
+def test_common_base_y_where_the_solver_needs_a_start():
+    """At this point of an attempt's S21 search (slow corner, 85 C) ngspice found no operating point until the
+    emitter was given a start one VBE below the base; the emitter impedance is then near VT / Ic again."""
+    y = device.common_base_y(10, 2, 1.3659e-3, 0.8861, [1e9], vb=1.818, corner="slow", temp=85.0)
+    vt = 0.025865 * (85 + 273.15) / 300.15
+    assert abs(1 / y[0][0][0]) == pytest.approx(vt / 1.3659e-3, rel=0.25)
 
 
 # INPUTS
@@ -248,6 +257,7 @@ def test_sink_core_is_optional_and_checked():
 def test_netlist_with_a_sink_core_names_every_device_once():
     table = params.load(params.LNA_PARAMS)
     table["sink_core"] = {"i_ua": 26.6, "rp_ohm": 250.0, "rp_rsil_ohm": 2250.0}
+    table["q1"].pop("threshold_share", None)
     table["core"]["rp_rsil_ohm"] = 1250.0
     sys.path.insert(0, str(ROOT / "cells"))
     import write_netlists
@@ -288,5 +298,210 @@ def test_lna_netlist_holds_only_kit_devices_and_own_cells():
     assert {"npn13G2", "rppd", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos", "hbt_array", "hbt_mirror"} <= set(kinds)
     assert set(kinds) <= {"npn13G2", "rppd", "rsil", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos", "hbt_array",
                           "hbt_mirror"}
-    cores = 2 if "sink_core" in params.load(params.LNA_PARAMS) else 1
-    assert kinds["hbt_array"] == kinds["hbt_mirror"] == 1 and kinds["sg13_lv_nmos"] == cores
+    # one start-up NMOS a core, and the threshold core's own MN
+    table = params.load(params.LNA_PARAMS)
+    nmos = 1 + (2 if table.get("sink_core", {}).get("kind") == "threshold" else 1 if "sink_core" in table else 0)
+    assert kinds["hbt_array"] == kinds["hbt_mirror"] == 1 and kinds["sg13_lv_nmos"] == nmos
+
+
+# THRESHOLD CORE
+THRESHOLD_SINK = {"i_ua": 27.3, "kind": "threshold", "rp_ohm": 15500.0, "rd1_ohm": 12000.0, "nmos_w_um": 4.0,
+                  "nmos_l_um": 1.0}
+
+
+def lone_nmos_vgs(section, temp, current, drain):
+    """Vgs of a lone sg13_lv_nmos 4/1 with its drain held at drain volts that carries current, source and body on
+    ground, from a sweep of its gate."""
+    libs = {"mos_tt": LIBS, "mos_ss": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs"),
+            "mos_ff": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs")}[section]
+    deck = device.kit_header(libs, temp) + [f"vd d 0 {drain:g}", "vg g 0 0", "XM d g 0 0 sg13_lv_nmos w=4u l=1u ng=1",
+                                             ".control", "set num_threads=1", "set numdgt=9", "dc vg 0.2 0.7 0.0005",
+                                             "let id = -i(vd)", "let found = vecmax(id)",
+                                             "meas dc vgs find v(g) when id=" + f"{current:g}",
+                                             "echo vgs_found $&vgs", ".endc", ".end", ""]
+    found = re.search(r"^vgs_found (\S+)$", device.run_kit_deck(deck), re.M)
+    assert found
+    return float(found[1])
+
+
+def threshold_core_op(core, corner, temp, vdd):
+    """RP's current and MN's drain voltage in the threshold core alone at one corner and temperature."""
+    sys.path.insert(0, str(ROOT / "cells"))
+    import write_netlists
+
+    body = [line.replace(" VSS ", " 0 ").replace(" VSS", " 0") for line in write_netlists.bias_core(core)]
+    deck = device.kit_header(solve.SECTIONS[corner], temp) + [f"VDD VDD 0 {vdd:g}", *body, ".control",
+                                                              "set num_threads=1", "set numdgt=9", "op",
+                                                              "print v(pe) v(nb)", ".endc", ".end", ""]
+    found = dict(re.findall(r"^v\((pe|nb)\) = (\S+)$", device.run_kit_deck(deck), re.M))
+    assert set(found) == {"pe", "nb"}
+    return float(found["pe"]), float(found["nb"])
+
+
+@pytest.mark.parametrize("corner, temp", [("tt", 27.0), ("slow", -40.0), ("fast", 85.0)])
+def test_threshold_core_current_is_vgs_over_rp(corner, temp):
+    """The threshold core's current times RP, by hand from the kit's sheet resistance and contacts, is the Vgs
+    of a lone NMOS of the same size that carries that current at the core's drain voltage, within 1 %. RP taken at
+    the wrong resistor corner misses by 9 % or more, and the NMOS as a diode (drain on gate) by 4 %."""
+    sys.path.insert(0, str(ROOT / "cells"))
+    import write_netlists
+
+    core = {**params.lna(params.load(params.LNA_PARAMS))["core"], **THRESHOLD_SINK}
+    vdd = {"tt": 2.5, "slow": 2.375, "fast": 2.625}[corner]
+    current = solve.core_currents(core, write_netlists, {corner: vdd})[corner, temp] * 1e-3
+    section = solve.SECTIONS[corner]
+    length = rppd.length_um(core["rp_ohm"], 1.0)
+    dt = temp - 27.0
+    body = rppd.sheet(section[1]) * length / 1.006 * (1 + 170e-6 * dt + 0.4e-6 * dt ** 2)
+    contacts = 2 * rppd.contact_ohm_um() / 1.0 * (1 - 950e-6 * dt)
+    _, drain = threshold_core_op(core, corner, temp, vdd)
+    vgs = lone_nmos_vgs(section[0], temp, current, drain)
+    assert current * (body + contacts) == pytest.approx(vgs, rel=0.01)
+
+
+def test_threshold_core_parameters_are_checked():
+    table = params.load(params.LNA_PARAMS)
+    table["sink_core"] = dict(THRESHOLD_SINK)
+    assert params.lna(table)["sink_core"]["kind"] == "threshold"
+    for name, value, words in (("kind", "bandgap", "kind must be"), ("nmos_w_um", 0.0, "nmos_w_um"),
+                               ("rp_rsil_ohm", 10.0, "unknown rp_rsil_ohm")):
+        with pytest.raises(params.ParamError, match=words):
+            params.lna({**table, "sink_core": {**THRESHOLD_SINK, name: value}})
+    bare = {key: value for key, value in THRESHOLD_SINK.items() if key != "rd1_ohm"}
+    with pytest.raises(params.ParamError, match="needs rd1_ohm"):
+        params.lna({**table, "sink_core": bare})
+    for share in (-0.1, 1.1, True):
+        with pytest.raises(params.ParamError, match="threshold_share"):
+            params.lna({**table, "q1": {**table["q1"], "threshold_share": share}})
+
+
+def test_netlist_with_a_threshold_core_and_a_share_of_q1():
+    table = params.load(params.LNA_PARAMS)
+    table["sink_core"] = dict(THRESHOLD_SINK)
+    table["q1"]["threshold_share"] = 0.25
+    sys.path.insert(0, str(ROOT / "cells"))
+    import write_netlists
+
+    primitives = params.load(params.PARAMS)
+    text = write_netlists.lna(params.lna(table), params.hbt_array(primitives), params.hbt_mirror(primitives))
+    body = text.split(".subckt lna RFIN RFOUT VDD VSS", 1)[1].split(".ends lna", 1)[0]
+    names = [line.split()[0] for line in body.splitlines() if line.startswith("X")]
+    assert len(names) == len(set(names))
+    assert re.search(r"^XMNS nbS peS VSS VSS sg13_lv_nmos w=4u l=1u", body, re.M)
+    assert re.search(r"^XQFS cfS nbS peS VSS npn13G2", body, re.M)
+    assert re.search(r"^XQSS cfS suS peS VSS npn13G2", body, re.M)
+    assert re.search(r"^XRPS peS VSS VSS rppd w=1u", body, re.M) and "rsil" not in body.split("* threshold core")[1]
+
+    # Q1's replica current split 3 to 1 between the PTAT core's line and the threshold core's
+    widths = {name: float(width) for name, width in
+              re.findall(r"^X(MPRT?) rb pgS? VDD VDD sg13_lv_pmos w=([\d.]+)u", body, re.M)}
+    replica = table["q1"]["ic_ma"] / table["q1"]["replica"] * table["q1"]["mirror_scale"]
+    unit = table["core"]["pmos_w_um"]
+    assert widths["MPR"] == pytest.approx(unit * replica * 0.75 / (table["core"]["i_ua"] * 1e-3), abs=1e-3)
+    assert widths["MPRT"] == pytest.approx(unit * replica * 0.25 / (THRESHOLD_SINK["i_ua"] * 1e-3), abs=1e-3)
+    assert re.search(r"^XMPRT rb pgS ", body, re.M)
+
+    # a share of Q1 needs a threshold core to take it from
+    table["sink_core"] = {"i_ua": 26.6, "rp_ohm": 250.0, "rp_rsil_ohm": 2250.0}
+    with pytest.raises(params.ParamError, match="threshold_share needs"):
+        write_netlists.lna(params.lna(table), params.hbt_array(primitives), params.hbt_mirror(primitives))
+
+
+@pytest.mark.parametrize("change, words", [
+    (("sink_least_v = 0.65", "sink_vce_least_v = 0.45\nsink_least_v = 0.65"), "one of sink_vce_least_v"),
+    (("sink_least_v = 0.65", ""), "one of sink_vce_least_v"),
+    (('kind = "threshold"', 'kind = "bandgap"'), "kind must be"),
+    (("nmos_l_um = 1.0\n", ""), "nmos_l_um"),
+    (("[q1]\n", "[q1]\nthreshold_share = 1.5\n"), "threshold_share"),
+    (("[attempt]\n", "[attempt]\nplates = 1\n"), "plates must be"),
+])
+def test_threshold_attempt_with_a_bad_choice_fails(tmp_path, change, words):
+    text = (ROOT / "sizing" / "sink_threshold.toml").read_text()
+    assert change[0] in text
+    path = tmp_path / "attempt.toml"
+    path.write_text(text.replace(change[0], change[1], 1))
+    with pytest.raises(solve.SizingError, match=words):
+        solve.attempt(path)
+
+
+def test_share_of_q1_without_a_threshold_core_fails(tmp_path):
+    text = (ROOT / "sizing" / "sink_supply.toml").read_text().replace("[q1]\n", "[q1]\nthreshold_share = 0.5\n")
+    path = tmp_path / "attempt.toml"
+    path.write_text(text)
+    with pytest.raises(solve.SizingError, match="threshold_share needs"):
+        solve.attempt(path)
+
+
+# PLATE CAPACITANCE IN THE MODEL
+@pytest.mark.parametrize("node", ["RFIN", "x1"])
+def test_plate_at_the_input_by_hand(node):
+    """A plate at RFIN shunts the input: z_in with it is z_in without it in parallel with the plate. Behind CIN
+    (x1) it shunts what lies behind CIN, and CIN is then in series with that."""
+    values = solve.model_values(solve.plan_from(params.lna(params.load(params.LNA_PARAMS))))
+    data = solve.devices(solve.plan_from(params.lna(params.load(params.LNA_PARAMS))), "tt", 27.0, 2.5)
+    omega = 2 * math.pi * 6e9
+    bare = model.path(values, data, 6e9)
+    plated = model.path({**values, "plates_ff": {node: 150.0}}, data, 6e9)
+    y_plate = 1j * omega * 150e-15
+    z_cin = 1 / (1j * omega * values["cin_pf"] * 1e-12)
+    if node == "RFIN":
+        assert plated.z_in == pytest.approx(1 / (1 / bare.z_in + y_plate), rel=1e-9)
+    else:
+        assert plated.z_in == pytest.approx(z_cin + 1 / (1 / (bare.z_in - z_cin) + y_plate), rel=1e-9)
+    # the shunt lowers the gain at 6 GHz and moves the match away from 50 ohm here
+    assert abs(plated.h_out) < abs(bare.h_out)
+    assert abs(model.s_parameters({**values, "plates_ff": {node: 150.0}}, data, 6e9)[0]) > \
+        abs(model.s_parameters(values, data, 6e9)[0])
+
+
+def test_plate_at_rfout_by_hand():
+    """A plate at RFOUT divides the follower's output between COUT and the load in parallel with the plate."""
+    values = solve.model_values(solve.plan_from(params.lna(params.load(params.LNA_PARAMS))))
+    data = solve.devices(solve.plan_from(params.lna(params.load(params.LNA_PARAMS))), "tt", 27.0, 2.5)
+    omega = 2 * math.pi * 6e9
+    plated = model.path({**values, "plates_ff": {"RFOUT": 40.0}}, data, 6e9)
+    z_rfout = 1 / (1 / model.RS + 1j * omega * 40e-15)
+    z_cout = 1 / (1j * omega * values["cout_pf"] * 1e-12)
+    assert plated.to_out == pytest.approx(plated.gain2 * z_rfout / (z_rfout + z_cout), rel=1e-9)
+
+
+# HEADROOM RULE
+def headroom_case(sink_rule):
+    corners = {"tt": 2.5, "slow": 2.375, "fast": 2.625}
+    flat = {(corner, temp): 1.0 for corner in corners for temp in solve.TEMPS}
+    plan = {"q1_law": flat, "sink_law": {**flat, ("slow", 85.0): 0.9}, "ic1_ma": 1.4, "sink_ma": 3.0}
+    choices = {"q1": {"vce_least_v": 0.55, "re_ohm": 620.0}, "follower": {"nx": 4, "r2e_ohm": 20.0, **sink_rule}}
+    return plan, choices, corners
+
+
+def test_headroom_rule_holds_the_sink_devices_own_vce():
+    """RL is the largest on its 10 ohm step that leaves the sink's output devices their VCE: by hand at the point
+    where it is least (the slow corner's supply, cold for Q2's VBE), VDD less Q1's drop on RL, Q2's VBE, R2E's drop
+    and a unit's share of the sink's current on its own 3 x 13 um emitter rppd at the resistor corner. Ten ohm more
+    misses it."""
+    plan, choices, corners = headroom_case({"sink_vce_least_v": 0.5})
+    plan["rl_ohm"] = solve.load_resistor(plan, choices, corners)
+    least = solve.headroom(plan, choices, corners)
+    corner, temp = least["sink"][1:]
+    assert least["sink"][0] >= 0.5 and corner == "slow"
+    i2 = 3.0e-3 * plan["sink_law"][corner, temp]
+    vbe2 = device.npn(4, i2, 1.3, corner=corner, temp=temp).vbe
+    unit = rppd.sheet("res_wcs") * 13 / 3.006 + 2 * rppd.contact_ohm_um() / 3
+    hand = 2.375 - 1.4e-3 * plan["rl_ohm"] - vbe2 - i2 * 20.0 - i2 / 14 * unit
+    assert least["sink"][0] == pytest.approx(hand, abs=1e-6)
+    assert hand - 1.4e-3 * 10 < 0.5
+
+
+def test_node_rule_and_device_rule_in_both_orders():
+    """The same 0.5 V read as node e2 (the earlier attempts' rule) allows a larger RL than read as the devices'
+    own VCE, by the emitter rppd's drop over Q1's current; asking the device rule for that drop less gives the
+    node rule's RL back."""
+    plan, choices, corners = headroom_case({"sink_least_v": 0.5})
+    node = solve.load_resistor(plan, choices, corners)
+    plan_d, choices_d, _ = headroom_case({"sink_vce_least_v": 0.5})
+    devices = solve.load_resistor(plan_d, choices_d, corners)
+    drop = 3.0e-3 / 14 * (rppd.sheet("res_wcs") * 13 / 3.006 + 2 * rppd.contact_ohm_um() / 3)
+    assert node > devices
+    assert node - devices == pytest.approx(drop / 1.4e-3, abs=10)
+    plan_d, choices_d, _ = headroom_case({"sink_vce_least_v": 0.5 - drop})
+    assert solve.load_resistor(plan_d, choices_d, corners) == node

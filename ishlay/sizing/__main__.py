@@ -6,7 +6,7 @@ import tempfile
 from pathlib import Path
 
 from ishlay import kit, params, rppd
-from ishlay.sizing import device, model, solve
+from ishlay.sizing import device, model, plates, solve
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -14,9 +14,9 @@ ROOT = Path(__file__).resolve().parents[2]
 HEADROOM_POINTS = (("slow", 85.0), ("fast", 85.0), ("fast", -40.0), ("slow", -40.0))
 
 
-def drawn_headroom(netlist_text, corners):
-    """Least and greatest VCE of every HBT that is not a dummy, over HEADROOM_POINTS, from the dc deck that
-    benches/write_dc.py writes for the netlist."""
+def drawn_vce(netlist_text, corners):
+    """{HBT: [(VCE, corner, temp)]} over HEADROOM_POINTS, from the dc deck that benches/write_dc.py writes for the
+    netlist."""
     sys.path.insert(0, str(ROOT / "benches"))
     import write_dc  # noqa: E402
 
@@ -36,6 +36,27 @@ def drawn_headroom(netlist_text, corners):
                                        + [line.replace("{vdd}", f"{vdd:g}") for line in bench[1:]])
             for name, vce in re.findall(r"^hbt (\S+) c \S+ e \S+ vce (\S+)$", text, re.M):
                 seen.setdefault(name, []).append((float(vce), corner, temp))
+    if not seen:
+        raise solve.SizingError("the dc deck of the sized netlist printed no HBT")
+    return seen
+
+
+HEADROOM_DEVICES = {"Q1": r"xdut\.xq1\.xq\d+", "sink": r"xdut\.xsink\.xq\d+"}
+
+
+def drawn_least(seen):
+    """The least VCE of Q1's devices and of the sink's output devices, with where it falls."""
+    least = {}
+    for group, pattern in HEADROOM_DEVICES.items():
+        values = [value for name, found in seen.items() if re.fullmatch(pattern, name) for value in found]
+        if not values:
+            raise solve.SizingError(f"the dc deck of the sized netlist has no HBT of {group} ({pattern})")
+        least[group] = min(values)
+    return least
+
+
+def drawn_headroom(seen):
+    """Least and greatest VCE of every HBT that is not a dummy."""
     lines = []
     for name, values in seen.items():
         if max(v for v, _, _ in values) == 0:
@@ -46,7 +67,7 @@ def drawn_headroom(netlist_text, corners):
     return lines
 
 
-def report(plan, values, rows, corners, values_file):
+def report(plan, values, rows, corners, seen):
     """The trade: noise terms at the hot slow corner, each stage's gain and IIP3 estimate, and the headroom."""
     lines = []
     hot = solve.devices(plan, "slow", 85.0, corners["slow"])
@@ -76,8 +97,80 @@ def report(plan, values, rows, corners, values_file):
         lines.append(f"sizing: IIP3 of {name} alone, estimated at tt, 27 C, 3.5 GHz: {dbm:.1f} dBm")
 
     # headroom of every HBT of the drawn netlist, from the dc bench's probes at the corners that bound it
-    lines += drawn_headroom(values_file, corners)
+    lines += drawn_headroom(seen)
+    top = max((value, name, corner, temp) for name, found in seen.items() for value, corner, temp in found)
+    verdict = "below" if top[0] <= rows["vce"] else "MISS, above"
+    lines.append(f"sizing: largest VCE of the drawn netlist {top[0]:.3f} V ({top[1]}, {top[2]}, {top[3]:g} C), "
+                 f"{verdict} the VCE row of {rows['vce']:g} V")
     return lines
+
+
+def plate_check(netlist_text, rows, corners):
+    """S11 of the drawn netlist with the MIM arrays' plate capacitance added in a deck of its own, at every corner
+    and temperature, against the S11 row. The netlist itself holds kit devices alone."""
+    data = plates.load(plates.DATA)
+    lines, worst = [], None
+    with tempfile.TemporaryDirectory() as folder:
+        netlist = Path(folder) / "lna.spice"
+        netlist.write_text(netlist_text)
+        for corner, vdd in corners.items():
+            for temp in solve.TEMPS:
+                found = plates.s11_with_plates(netlist, data, solve.SECTIONS[corner], temp, vdd)
+                lines.append(f"sizing: S11 at {corner}, {temp:g} C: {found.without_db:.2f} dB without the plate "
+                             f"capacitance, {found.with_db:.2f} dB with it ({found.with_hz / 1e9:g} GHz)")
+                if worst is None or found.with_db > worst[0]:
+                    worst = (found.with_db, corner, temp)
+    verdict = "meets" if worst[0] <= rows["s11"] else "MISS, misses"
+    lines.append(f"sizing: S11 with the plate capacitance {worst[0]:.2f} dB worst ({worst[1]}, {worst[2]:g} C), "
+                 f"{verdict} the row of {rows['s11']:g} dB")
+    return lines
+
+
+def closure(choices, rows, corners, write_netlists, primitives):
+    """Sizes the attempt and then reads the drawn netlist. Where Q1 or the sink's outputs fall short of the least
+    VCE that the attempt asks, the model's headroom rule is raised by the shortfall. Where the attempt carries the
+    plate capacitance, S11 with the plates at the match's points must land within S11_WINDOW_DB below the row less
+    its margin, and the model's S11 target moves by the difference. The attempt is sized again until both hold, at
+    most MAX_ROUNDS times. An attempt that bounds node e2 (sink_least_v) has no VCE closure."""
+    asked = {"Q1": choices["q1"]["vce_least_v"], "sink": choices["follower"].get("sink_vce_least_v")}
+    offset, s11_offset = {"Q1": 0.0, "sink": 0.0}, 0.0
+    target = rows["s11"] - choices["margins"]["s11_db"]
+    for _ in range(MAX_ROUNDS):
+        plan = solve.solve(choices, rows, corners, write_netlists, offset, s11_offset)
+        values = solve.close_bias(plan, choices, write_netlists, primitives, corners["tt"])
+        params.lna(values)
+        netlist = write_netlists.lna(values, params.hbt_array(primitives), params.hbt_mirror(primitives))
+        seen = drawn_vce(netlist, corners)
+        least = drawn_least(seen)
+        plan["drawn_least"] = least
+        short = {group: asked[group] - least[group][0] for group in asked if asked[group] is not None}
+        excess = 0.0
+        if choices["attempt"]["plates"]:
+            excess = drawn_s11(netlist, corners) - target
+        plan["s11_excess_db"] = excess
+        if all(value <= VCE_TOLERANCE_V for value in short.values()) and -S11_WINDOW_DB <= excess <= 0:
+            return plan, values, seen
+        offset = {group: offset[group] + max(short.get(group, 0.0), 0.0) for group in offset}
+        s11_offset += excess + S11_WINDOW_DB / 2 if excess > 0 or excess < -S11_WINDOW_DB else 0.0
+    raise solve.SizingError(f"after {MAX_ROUNDS} rounds the drawn netlist still leaves "
+                            + ", ".join(f"{group} at {least[group][0]:.3f} V" for group in least)
+                            + f" and S11 with the plates {excess:+.2f} dB from its target")
+
+
+VCE_TOLERANCE_V = 0.005  # the drawn least VCE may fall this far below what the attempt asks
+S11_WINDOW_DB = 0.1      # how far below its target the drawn S11 with the plates may land
+MAX_ROUNDS = 6
+
+
+def drawn_s11(netlist_text, corners):
+    """The worst S11 with the plate capacitance at the match's points (the points where the sizing solves Q1's
+    current), from the own deck of ishlay.sizing.plates."""
+    data = plates.load(plates.DATA)
+    with tempfile.TemporaryDirectory() as folder:
+        netlist = Path(folder) / "lna.spice"
+        netlist.write_text(netlist_text)
+        return max(plates.s11_with_plates(netlist, data, solve.SECTIONS[corner], temp, corners[corner]).with_db
+                   for corner, temp in solve.MATCH_POINTS)
 
 
 def main(argv=None):
@@ -94,16 +187,16 @@ def main(argv=None):
         kit.kit_root()
         rows, corners = solve.limits(args.limits)
         choices = solve.attempt(args.attempt)
-        plan = solve.solve(choices, rows, corners, write_netlists)
-        values = solve.close_bias(plan, choices, write_netlists, params.load(args.params), corners["tt"])
-        params.lna(values)
+        primitives = params.load(args.params)
+        plan, values, seen = closure(choices, rows, corners, write_netlists, primitives)
         shown = Path(args.attempt).resolve()
         source = shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else shown
         Path(args.out).write_text(solve.write_toml(values, source))
-        primitives = params.load(args.params)
+        lines = report(plan, solve.model_values(plan), rows, corners, seen)
         netlist = write_netlists.lna(values, params.hbt_array(primitives), params.hbt_mirror(primitives))
-        lines = report(plan, solve.model_values(plan), rows, corners, netlist)
-    except (kit.KitError, params.ParamError, rppd.RppdError, device.DeviceError, solve.SizingError) as err:
+        lines += plate_check(netlist, rows, corners)
+    except (kit.KitError, params.ParamError, rppd.RppdError, device.DeviceError, solve.SizingError,
+            plates.PlatesError) as err:
         print(f"sizing: ERROR {err}")
         return 2
     print(f"sizing: attempt {choices['attempt']['name']}: {choices['attempt']['idea']}")
@@ -126,6 +219,25 @@ def main(argv=None):
         print(f"sizing: RL of {plan['rl_ohm']:g} ohm is {ceiling}; S21 alone asks for "
               f"{plan['rl_s21_ohm']:g} ohm or more, {choices['margins']['s21_db']:g} dB above the row at 6 GHz, slow, "
               f"85 C")
+    asked = choices["follower"].get("sink_vce_least_v")
+    least = solve.headroom(plan, choices, corners)
+    print(f"sizing: least VCE asked of Q1 {choices['q1']['vce_least_v']:g} V and of the sink's outputs "
+          + (f"{asked:g} V" if asked is not None else f"none (node e2 at {choices['follower']['sink_least_v']:g} V)")
+          + "; the model's rule " + ", ".join(f"{name} {value:.3f} V ({corner}, {temp:g} C)"
+                                              for name, (value, corner, temp) in least.items())
+          + "; drawn " + ", ".join(f"{name} {value:.3f} V ({corner}, {temp:g} C)"
+                                   for name, (value, corner, temp) in plan["drawn_least"].items())
+          + (", the rule raised by " + ", ".join(f"{name} {value:.3f} V" for name, value in
+                                                 plan["vce_offset"].items() if value) if any(
+              plan["vce_offset"].values()) else ""))
+    if choices["attempt"]["plates"]:
+        print(f"sizing: the model's S11 target moved by {plan['s11_offset_db']:+.2f} dB so that S11 with the plate "
+              f"capacitance lands {-plan['s11_excess_db']:.2f} dB below the row less its margin at the match's "
+              f"points")
+    if plan["q1"]["threshold_share"]:
+        print(f"sizing: Q1's law, {plan['q1']['threshold_share']:g} of it from the threshold core, "
+              + ", ".join(f"{plan['q1_law'][key]:.3f} at {key[0]} {key[1]:g} C" for key in
+                          (("slow", -40.0), ("fast", -40.0), ("slow", 85.0), ("fast", 85.0))))
     print(f"sizing: the drawn netlist carries Q1 {plan['drawn_ma'][0]:.3f} mA and the follower "
           f"{plan['drawn_ma'][1]:.3f} mA at tt, 27 C, with the PMOS mirror outputs scaled by {plan['q1_scale']:g} "
           f"and {plan['sink_scale']:g}")

@@ -141,7 +141,8 @@ def common_base_y(nx, count, ic, vce, freqs, vb=0.0, corner="tt", temp=27.0, ngs
     # the collector is held from ground, so a second pass puts it at vce above the emitter found in the first
     ve, vc = vb - 0.8, vb + vce - 0.8
     for _ in range(2):
-        bias = head + [f"vb b 0 {vb:g}", f"ie e 0 {ic:g}", f"vc c 0 {vc:.9g}", *devices,
+        # the emitter starts one VBE below the base, where the current source alone can leave the solver
+        bias = head + [f"vb b 0 {vb:g}", f"ie e 0 {ic:g}", f"vc c 0 {vc:.9g}", *devices, f".nodeset v(e)={ve:.9g}",
                        ".control", "set num_threads=1", "set numdgt=12", "op", "print v(e)", ".endc", ".end", ""]
         found = _run(bias, ngspice)
         try:

@@ -51,14 +51,27 @@ def attempt(path):
     table = read_toml(path)
     need = {"attempt": ("name", "idea"),
             "q1": ("replica", "re_ohm", "rdeg_ohm", "cdeg_pf", "cin_pf", "cb_pf", "rbb_ohm", "vce_least_v"),
-            "follower": ("nx", "r2e_ohm", "rc2_least_ohm", "cpd_pf", "cout_pf", "riso_ohm", "sdrop_ohm", "cref_pf",
-                         "sink_least_v"),
+            "follower": ("nx", "r2e_ohm", "rc2_least_ohm", "cpd_pf", "cout_pf", "riso_ohm", "sdrop_ohm", "cref_pf"),
             "core": ("rp_ohm", "rd1_ohm", "rd2_ohm", "pmos_w_um", "pmos_l_um", "rs1_ohm", "rs2_ohm", "ru_ohm"),
             "bypass": ("c_pf", "r_ohm"), "margins": ("idd_ma", "vce_v", "s11_db", "s21_db")}
     table.get("core", {}).setdefault("rp_rsil_ohm", 0.0)
+    table.setdefault("attempt", {}).setdefault("plates", False)
+    if not isinstance(table["attempt"]["plates"], bool):
+        raise SizingError(f"{path}: [attempt] plates must be true or false")
     if "sink_core" in table:
-        need["sink_core"] = ("rp_ohm",)
-        table["sink_core"].setdefault("rp_rsil_ohm", 0.0)
+        kind = table["sink_core"].setdefault("kind", "delta_vbe")
+        if kind == "threshold":
+            need["sink_core"] = ("rp_ohm", "rd1_ohm", "nmos_w_um", "nmos_l_um")
+        elif kind == "delta_vbe":
+            need["sink_core"] = ("rp_ohm",)
+            table["sink_core"].setdefault("rp_rsil_ohm", 0.0)
+        else:
+            raise SizingError(f"{path}: [sink_core] kind must be delta_vbe or threshold, got {kind!r}")
+    share = table.get("q1", {}).setdefault("threshold_share", 0.0)
+    if isinstance(share, bool) or not isinstance(share, (int, float)) or not 0 <= share <= 1:
+        raise SizingError(f"{path}: [q1] threshold_share must be a number from 0 to 1")
+    if share and table.get("sink_core", {}).get("kind") != "threshold":
+        raise SizingError(f"{path}: [q1] threshold_share needs a [sink_core] of kind threshold")
     follower = table.get("follower", {})
     follower.setdefault("pulldown", True)
     if not isinstance(follower["pulldown"], bool):
@@ -66,6 +79,10 @@ def attempt(path):
     if not follower["pulldown"]:
         # a plain follower: Q2's collector on VDD and the sink's base on its reference alone
         need["follower"] = tuple(name for name in need["follower"] if name not in ("rc2_least_ohm", "cpd_pf"))
+    # the sink's headroom as its output devices' own VCE, or, in the earlier attempts, as the voltage of node e2
+    headroom = [name for name in ("sink_vce_least_v", "sink_least_v") if name in follower]
+    if len(headroom) != 1:
+        raise SizingError(f"{path}: [follower] needs one of sink_vce_least_v and sink_least_v")
     for section, names in need.items():
         missing = [name for name in names if name not in table.get(section, {})]
         if missing:
@@ -98,7 +115,7 @@ def core_currents(core, write_netlists, corners):
 # DEVICE DATA
 def devices(plan, corner, temp, vdd):
     """Device data at the planned currents of one corner and temperature."""
-    law, sink_law = plan["law"][corner, temp], plan["sink_law"][corner, temp]
+    law, sink_law = plan["q1_law"][corner, temp], plan["sink_law"][corner, temp]
     ic1, i2 = plan["ic1_ma"] * law * 1e-3, plan["sink_ma"] * sink_law * 1e-3
     unit = plan["sink_ref_ma"] * sink_law * 1e-3
     q1, out = plan["q1"], plan["follower"]
@@ -120,14 +137,36 @@ def corner_name(section):
     return {value: key for key, value in device.CORNER_LIBS.items()}[section]
 
 
+PLATE_NODES = ("RFIN", "x1", "e1", "e2", "RFOUT")  # the nodes where the model carries plate capacitance
+
+
+def plate_shunts(choices, write_netlists):
+    """Plate capacitance in fF from the model's nodes to VSS, for the arrays that the netlist writer draws on the
+    signal path, from the extracted cmim_array's values per unit (cells/cmim_plates.toml)."""
+    from ishlay.sizing import plates
+
+    q1, out = choices["q1"], choices["follower"]
+    arrays = (write_netlists.capacitor("CIN", "x1", "RFIN", q1["cin_pf"])
+              + (write_netlists.capacitor("CDEG", "e1", "x1", q1["cdeg_pf"]) if q1["cdeg_pf"] else [])
+              + write_netlists.capacitor("COUT", "e2", "RFOUT", out["cout_pf"]))
+    text = "\n".join([".subckt lna RFIN RFOUT VDD VSS", *arrays, ".ends lna"])
+    found = plates.shunts(text, plates.load(plates.DATA))
+    return {node: found.get(node, 0.0) for node in PLATE_NODES}
+
+
+def unit_resistor(section="res_typ"):
+    """The hbt_mirror's 3 x 13 um emitter rppd of one unit at a resistor corner."""
+    return rppd.sheet(section) * 13 / 3.006 + 2 * rppd.contact_ohm_um() / 3
+
+
 def model_values(plan):
     q1, out = plan["q1"], plan["follower"]
-    sink_r = rppd.sheet() * 13 / 3 + 2 * rppd.contact_ohm_um() / 3  # the hbt_mirror's 3 x 13 um emitter rppd
+    sink_r = unit_resistor()
     return {"rdeg": q1["rdeg_ohm"], "cdeg_pf": q1["cdeg_pf"], "re": q1["re_ohm"], "rl": plan["rl_ohm"],
             "cin_pf": q1["cin_pf"], "cout_pf": out["cout_pf"], "r2e": out["r2e_ohm"], "rc2": plan["rc2_ohm"],
             "cpd_pf": out.get("cpd_pf", 0.0), "riso": out["riso_ohm"], "sink_units": SINK_UNITS, "sink_r_unit": sink_r,
             "cb_pf": q1["cb_pf"], "rbb": q1["rbb_ohm"],
-            "c_wire_ff": 0.0}
+            "c_wire_ff": 0.0, "plates_ff": plan.get("plates_ff", {})}
 
 
 # SOLVE
@@ -140,67 +179,107 @@ def s11_db(plan, corner, temp, vdd):
 
 
 def load_resistor(plan, choices, corners):
-    """The largest RL, on a 10 ohm step, that leaves Q1 its least VCE and the sink's output its least voltage at
-    every corner and temperature, and stays at or below the attempt's rl_most_ohm where it gives one. The fast
-    corner at 85 C draws the most current and the slow one has the least supply."""
+    """The largest RL, on a 10 ohm step, that leaves Q1 and the sink's output devices their least VCE at every
+    corner and temperature, and stays at or below the attempt's rl_most_ohm where it gives one. The fast corner at
+    85 C draws the most current and the slow one has the least supply. Q1's emitter sits at its current times RE,
+    and each of the sink's outputs at its share of the sink's current times its own emitter rppd. An attempt with
+    sink_least_v bounds the voltage of node e2 instead, as the earlier attempts did."""
     q1, out = choices["q1"], choices["follower"]
     limits = [q1.get("rl_most_ohm", math.inf)]
     for corner, vdd in corners.items():
         for temp in TEMPS:
-            ic1 = plan["ic1_ma"] * plan["law"][corner, temp] * 1e-3
+            ic1 = plan["ic1_ma"] * plan["q1_law"][corner, temp] * 1e-3
             i2 = plan["sink_ma"] * plan["sink_law"][corner, temp] * 1e-3
             vbe2 = device.npn(out["nx"], i2, 1.3, corner=corner, temp=temp).vbe
-            limits.append((vdd - q1["vce_least_v"]) / ic1 - q1["re_ohm"])
-            limits.append((vdd - vbe2 - i2 * out["r2e_ohm"] - out["sink_least_v"]) / ic1)
+            offset = plan.get("vce_offset", {})
+            limits.append((vdd - q1["vce_least_v"] - offset.get("Q1", 0.0)) / ic1 - q1["re_ohm"])
+            if "sink_vce_least_v" in out:
+                emitter = i2 / SINK_UNITS * unit_resistor(SECTIONS[corner][1])
+                least = out["sink_vce_least_v"] + offset.get("sink", 0.0) + emitter
+            else:
+                least = out["sink_least_v"]
+            limits.append((vdd - vbe2 - i2 * out["r2e_ohm"] - least) / ic1)
     return float(math.floor(min(limits) / 10) * 10)
 
 
-def solve(choices, rows, corners, write_netlists):
+def headroom(plan, choices, corners):
+    """Q1's and the sink's output devices' least VCE over the corners and temperatures at the planned RL, with
+    where each falls, from the same terms as load_resistor."""
+    q1, out = choices["q1"], choices["follower"]
+    found = {"Q1": [], "sink": []}
+    for corner, vdd in corners.items():
+        for temp in TEMPS:
+            ic1 = plan["ic1_ma"] * plan["q1_law"][corner, temp] * 1e-3
+            i2 = plan["sink_ma"] * plan["sink_law"][corner, temp] * 1e-3
+            vbe2 = device.npn(out["nx"], i2, 1.3, corner=corner, temp=temp).vbe
+            vc1 = vdd - ic1 * plan["rl_ohm"]
+            found["Q1"].append((vc1 - ic1 * q1["re_ohm"], corner, temp))
+            emitter = i2 / SINK_UNITS * unit_resistor(SECTIONS[corner][1])
+            found["sink"].append((vc1 - vbe2 - i2 * out["r2e_ohm"] - emitter, corner, temp))
+    return {name: min(values) for name, values in found.items()}
+
+
+def solve(choices, rows, corners, write_netlists, vce_offset=None, s11_offset_db=0.0):
+    """The plan of one attempt. vce_offset raises the least VCE that the headroom rule asks of Q1 and of the
+    sink's outputs ({"Q1": volts, "sink": volts}), and s11_offset_db lowers the model's S11 target, each by what
+    the drawn netlist fell short of the model."""
     q1, out, core = choices["q1"], choices["follower"], choices["core"]
     currents = core_currents(core, write_netlists, corners)
     i_core = currents["tt", 27.0]
     law = {key: value / i_core for key, value in currents.items()}
-    plan = {"q1": q1, "follower": out, "law": law, "i_core_ma": i_core, "sink_law": law, "sink_core_ma": 0.0}
+    plan = {"q1": q1, "follower": out, "law": law, "i_core_ma": i_core, "sink_law": law, "sink_core_ma": 0.0,
+            "vce_offset": dict(vce_offset or {})}
     if "sink_core" in choices:
         # the sink's own core, whose RP sets a law of its own
         sink_currents = core_currents({**core, **choices["sink_core"]}, write_netlists, corners)
         plan["sink_core_ma"] = sink_currents["tt", 27.0]
         plan["sink_law"] = {key: value / plan["sink_core_ma"] for key, value in sink_currents.items()}
+    share = q1["threshold_share"]
+    plan["q1_law"] = {key: (1 - share) * law[key] + share * plan["sink_law"][key] for key in law}
+    if choices["attempt"]["plates"]:
+        plan["plates_ff"] = plate_shunts(choices, write_netlists)
 
     # Q1's current: the largest that keeps S11 inside its row, less the margin, where the match is worst. More
     # current lowers the input impedance below 50 ohm and raises gm, so it buys noise figure until S11 stops it.
     plan.update(rl_ohm=560.0, rc2_ohm=out["rc2_least_ohm"] if out["pulldown"] else 0.0, sink_ma=2.5,
                 sink_ref_ma=2.5 / SINK_RATIO)
-    target = rows["s11"] - choices["margins"]["s11_db"]
+    target = rows["s11"] - choices["margins"]["s11_db"] - s11_offset_db
+    plan["s11_offset_db"] = s11_offset_db
     for _ in range(2):
         low, high = 0.5, 3.0
         for _ in range(12):
             plan["ic1_ma"] = (low + high) / 2
             worst = max(s11_db(plan, corner, temp, corners[corner]) for corner, temp in MATCH_POINTS)
             low, high = (plan["ic1_ma"], high) if worst <= target else (low, plan["ic1_ma"])
-        plan["ic1_ma"] = round(low, 3)
+        plan["ic1_ma"] = round(min(low, q1.get("ic_most_ma", math.inf)), 3)
         plan["rl_ohm"] = load_resistor(plan, choices, corners)
     ic1, rl = plan["ic1_ma"], plan["rl_ohm"]
 
     # the sink from what the supply row leaves at the fast corner and 85 C; each core draws 2.25 times its own
     # current with its start-up, and each start-up's RU about 2.5 V over RU
-    fast, sink_fast = law["fast", 85.0], plan["sink_law"]["fast", 85.0]
+    fast, sink_fast, q1_fast = law["fast", 85.0], plan["sink_law"]["fast", 85.0], plan["q1_law"]["fast", 85.0]
     cores = 2 if "sink_core" in choices else 1
-    first = (ic1 + ic1 / q1["replica"] + 2.25 * i_core) * fast + cores * 2.5 / core["ru_ohm"] * 1e3
+    first = (ic1 + ic1 / q1["replica"]) * q1_fast + 2.25 * i_core * fast + cores * 2.5 / core["ru_ohm"] * 1e3
     left = rows["idd"] - choices["margins"]["idd_ma"] - first - 2.25 * plan["sink_core_ma"] * sink_fast
     sink = left / sink_fast * SINK_RATIO / (SINK_RATIO + 1)
     sink_ref = round(sink / SINK_RATIO, 4)
+
+    # RL again with the sink's own current, whose emitter drop the devices' rule counts. The attempts with the
+    # node rule (sink_least_v) kept the RL found with the 2.5 mA stand-in above, and their records stand so.
+    if "sink_vce_least_v" in out:
+        plan.update(sink_ma=sink_ref * SINK_RATIO, sink_ref_ma=sink_ref)
+        rl = load_resistor(plan, choices, corners)
 
     # Rc2: Q2's VCE is Ic1 RL + VBE2 - I2 (Rc2 - R2E), highest at the fast corner and 85 C
     vbe2 = device.npn(out["nx"], sink * sink_fast * 1e-3, 1.3, corner="fast", temp=85.0).vbe
     vce2 = rows["vce"] - choices["margins"]["vce_v"]
     if out["pulldown"]:
-        need = (ic1 * fast * 1e-3 * rl + vbe2 - vce2) / (sink * sink_fast * 1e-3)
+        need = (ic1 * q1_fast * 1e-3 * rl + vbe2 - vce2) / (sink * sink_fast * 1e-3)
         rc2 = max(out["rc2_least_ohm"], math.ceil((need + out["r2e_ohm"]) / 10) * 10)
     else:
         # a plain follower has no Rc2 to take Q2's VCE down, so RL gives way
         rc2 = 0
-        rl = min(rl, math.floor((vce2 - vbe2 - sink * sink_fast * 1e-3 * out["r2e_ohm"]) / (ic1 * fast * 1e-3) / 10)
+        rl = min(rl, math.floor((vce2 - vbe2 - sink * sink_fast * 1e-3 * out["r2e_ohm"]) / (ic1 * q1_fast * 1e-3) / 10)
                  * 10)
     plan.update(ic1_ma=ic1, rl_ohm=float(rl), rc2_ohm=float(rc2), sink_ma=sink_ref * SINK_RATIO, sink_ref_ma=sink_ref)
 
@@ -229,11 +308,19 @@ def s21_least_db(plan, corners):
 def parameters(plan, choices):
     """cells/lna.toml's values."""
     q1, out, core, bypass = choices["q1"], choices["follower"], choices["core"], choices["bypass"]
+    sink_core = choices.get("sink_core", {})
+    if sink_core.get("kind") == "threshold":
+        sink_values = {"i_ua": round(plan["sink_core_ma"] * 1e3, 3), "kind": "threshold",
+                       **{name: sink_core[name] for name in ("rp_ohm", "rd1_ohm", "nmos_w_um", "nmos_l_um")}}
+    else:
+        sink_values = {"i_ua": round(plan["sink_core_ma"] * 1e3, 3), "rp_ohm": sink_core.get("rp_ohm"),
+                       "rp_rsil_ohm": sink_core.get("rp_rsil_ohm")}
     return {
         "q1": {"ic_ma": plan["ic1_ma"], "replica": q1["replica"], "mirror_scale": plan.get("q1_scale", 1.0),
                "re_ohm": q1["re_ohm"], "rdeg_ohm": q1["rdeg_ohm"],
                "cdeg_pf": q1["cdeg_pf"], "rl_ohm": plan["rl_ohm"], "cin_pf": q1["cin_pf"], "cb_pf": q1["cb_pf"],
-               "rbb_ohm": q1["rbb_ohm"]},
+               "rbb_ohm": q1["rbb_ohm"], **({"threshold_share": q1["threshold_share"]} if q1["threshold_share"]
+                                           else {})},
         "follower": {"nx": out["nx"], "pulldown": out["pulldown"], "r2e_ohm": out["r2e_ohm"],
                      **({"rc2_ohm": plan["rc2_ohm"], "cpd_pf": out["cpd_pf"]} if out["pulldown"] else {}),
                      "cout_pf": out["cout_pf"], "sink_ref_ma": plan["sink_ref_ma"],
@@ -242,8 +329,7 @@ def parameters(plan, choices):
         "core": {"i_ua": round(plan["i_core_ma"] * 1e3, 3), **{k: core[k] for k in params.LNA_SECTIONS["core"]
                                                                  if k != "i_ua"}},
         "bypass": {"c_pf": bypass["c_pf"], "r_ohm": bypass["r_ohm"]},
-    } | ({"sink_core": {"i_ua": round(plan["sink_core_ma"] * 1e3, 3), "rp_ohm": choices["sink_core"]["rp_ohm"],
-                        "rp_rsil_ohm": choices["sink_core"]["rp_rsil_ohm"]}} if "sink_core" in choices else {})
+    } | ({"sink_core": sink_values} if "sink_core" in choices else {})
 
 
 def write_toml(values, source):
@@ -263,7 +349,8 @@ def write_toml(values, source):
 def plan_from(values):
     """A plan at the typical corner and 27 C from the parameters of cells/lna.toml, for the model."""
     q1, out = values["q1"], values["follower"]
-    return {"q1": q1, "follower": out, "law": {("tt", 27.0): 1.0}, "sink_law": {("tt", 27.0): 1.0}, "ic1_ma": q1["ic_ma"], "rl_ohm": q1["rl_ohm"],
+    return {"q1": q1, "follower": out, "law": {("tt", 27.0): 1.0}, "sink_law": {("tt", 27.0): 1.0},
+            "q1_law": {("tt", 27.0): 1.0}, "ic1_ma": q1["ic_ma"], "rl_ohm": q1["rl_ohm"],
             "rc2_ohm": out.get("rc2_ohm", 0.0), "sink_ma": out["sink_ref_ma"] * SINK_RATIO, "sink_ref_ma": out["sink_ref_ma"],
             "i_core_ma": values["core"]["i_ua"] * 1e-3}
 
