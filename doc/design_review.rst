@@ -509,8 +509,16 @@ Release 2 step named under "Covered by" is done.
        is drawn. The extracted capacitance of the input node is printed
        beside the model's value (the plan, section LNA layout).
      - Release 2, step 4: the sizing carries each array's plate capacitance
-       per unit from the extracted cmim_array and prints S11 with it.
-     - open
+       per unit from the extracted cmim_array (cells/cmim_plates.toml, held
+       to the primitives run's extraction by ``make plates-check`` in CI),
+       re-centres the match with it and prints S11 with it from a deck of
+       its own at every corner and temperature (tests/test_plates.py). On
+       the earlier point that deck read -8.89 dB at the fast corner and
+       -40 C, close to the review's hand figure, and on the committed point
+       threshold_knee2 it reads -10.35 dB (LNA sizing notes, section Plate
+       capacitance of the MIM arrays). The extracted input node is printed
+       beside the model's value once the layout exists (Release 2, step 6).
+     - fixed in the sizing; the extracted input node is open
    * - 2
      - Stability rests on a ground inductance that nothing extracts
      - major
@@ -628,7 +636,11 @@ figure except IIP3. It read IIP3 0.14 to 0.21 dB lower than the ip3 bench.
 The review traces the difference to the bench's default reltol of 1e-3 and
 to its tone level. A cubic of known IIP3 read 0.07 dB high at that tolerance
 and exactly at 1e-5. The second simulation's benches are not in the project.
-The IIP3 figures of this note come from the ip3 bench as committed, which
-sets no reltol, and signoff/lna.toml sets none for it either. The cover is
-Release 2, step 4: the ip3 bench's tolerance tightened and the bench held to
-a cubic of known IIP3. This is open.
+The IIP3 figures of this note up to that point came from the ip3 bench at
+ngspice's default tolerance. In Release 2, step 4 signoff/lna.toml sets
+reltol 1e-5 for every simulation of the LNA, and tests/test_ip3_deck.py
+runs the ip3 deck itself on a memoryless cubic and holds it within 0.005 dB
+of the hand value at that tolerance (0.026 dB high at 1e-3). At 1e-5 the
+earlier point read 0.15 dB lower at tt and 27 C than at 1e-3, inside the
+second simulation's 0.14 to 0.21 dB. The tone level's share was not looked
+at apart. This is fixed for the tolerance.

@@ -2,9 +2,10 @@ LNA
 ===
 
 The LNA is a common-base input stage Q1 with an emitter follower Q2 whose
-sink is an active pull-down. Q1 is biased from a PTAT core and the sink from
-a second core whose current is nearly flat over temperature, each with a MOS
-start-up. It covers 1 to 6 GHz from 2.5 V. This note describes the schematic
+sink is an active pull-down. The sink is biased from a core whose current is
+an lv NMOS's Vgs over rppd, which holds its value over the process corners,
+and Q1 from a PTAT core with 0.4 of its current from that threshold core,
+each core with a MOS start-up. It covers 1 to 6 GHz from 2.5 V. This note describes the schematic
 (cells/lna.spice), which ishlay/sizing sizes and cells/write_netlists.py
 writes. The sizing study that chose its values is in the LNA sizing notes. Its layout does not exist yet, so signoff
 judges it on the schematic and every row stays pending until the layout is
@@ -44,13 +45,16 @@ unit.
 Signal path
 -----------
 
-The source drives Q1's emitter through CIN (20 pF) and Rdeg (14 ohm,
-bypassed by 1 pF). RE (620 ohm) returns the emitter to VSS. Q1's base sits on
-the base bypass CB (12 pF), fed from the replica through RBB (1 kohm). RL
-(440 ohm) is Q1's load.
+The source drives Q1's emitter through CIN (14 pF) and Rdeg (12 ohm,
+bypassed by 0.5 pF). RE (800 ohm) returns the emitter to VSS. Q1's base sits
+on the base bypass CB (12 pF), fed from the replica through RBB (1 kohm). RL
+(490 ohm) is Q1's load. CIN and CDEG are smaller than the earlier points'
+20 pF and 1 pF, because the MIM arrays' plate capacitance at the input and
+CDEG's reactance at 6 GHz together took S11 past its row (LNA sizing notes,
+section Plate capacitance of the MIM arrays).
 
-Q2 (Nx = 4) follows Q1's collector through a 20 ohm emitter resistor and
-drives RFOUT through COUT (4 pF). RC2 (180 ohm) in Q2's collector gives an
+Q2 (Nx = 8) follows Q1's collector through a 20 ohm emitter resistor and
+drives RFOUT through COUT (4 pF). RC2 (140 ohm) in Q2's collector gives an
 anti-phase copy of Q2's current, which CPD (2 pF) couples into the sink's
 BASE line. The sink therefore lets go of current when the output rises, as
 in the plan's active pull-down. RISO (2 kohm) feeds the BASE line from the
@@ -58,14 +62,13 @@ mirror's reference diode, and CREF (2 pF) holds the reference's collector at
 AC ground, so the reference does not short the coupled signal.
 
 A damped supply bypass (20 pF in series with 3 ohm) sits from VDD to VSS. Its
-size is the plan's first choice and is judged by the supply-lead benches,
-which come later.
+size is the plan's first choice, and the supply-lead benches judge it.
 
 Bias
 ----
 
-Two delta-VBE cores (cells/write_netlists.py, bias_core) give the currents.
-In each, QA (one device of 2 emitters) and QB (three devices of 8) run at
+Two cores give the currents (cells/write_netlists.py, bias_core). Q1's is a
+delta-VBE core. In it, QA (one device of 2 emitters) and QB (three devices of 8) run at
 equal currents set by a PMOS mirror (MP1, MP2), so their VBE difference of
 VT ln 12 lies across RP, and the current is VT ln 12 over RP. The emitter
 ratio of 12 and the size of QA were chosen after a trial with a ratio of 8
@@ -75,26 +78,35 @@ over the 20 samples at tt and 27 C.
 - Q1's core has RP of 2.5 kohm rppd, so its current is proportional to
   absolute temperature over the rppd sheet resistance (26.6 uA at tt and
   27 C). Q1's 1/gm, and with it the match, then holds over temperature.
-- The sink's core (devices and nodes named with a trailing S) has RP of
-  2.25 kohm rsil in series with 250 ohm rppd (26.6 uA). rsil's resistance
-  rises 3100 ppm/K, so this current rises only about 700 ppm/K, against
-  3300 ppm/K of the PTAT core, and the follower keeps its current when cold.
-  The LNA sizing notes give the two laws at the corners and why Q1 keeps the
-  PTAT one. The rsil is 645 um long at 2 um wide, which the layout must
-  fold.
-- MPR, a PMOS of Q1's core, feeds the replica QR (one emitter) with Q1's
-  current over 20. QR's emitter resistor is 20 RE, so Q1 runs at 20 times
-  the replica's current at the same current density.
-- MPS, a PMOS of the sink's core, feeds the sink's reference through RSD
-  (2 kohm), and the hbt_mirror multiplies it by 14.
+- The sink's core (devices and nodes named with a trailing S) is the
+  threshold core (threshold_core). MNS (sg13_lv_nmos, 4/1) holds the top of
+  RPS (15.5 kohm of rppd, 1 um wide) at its own Vgs, and QFS, driven from
+  MNS's drain, feeds RPS from the PMOS diode MP1S through RD1S (12 kohm),
+  so the current is Vgs over RPS (27.3 uA at tt and 27 C). The NMOS
+  threshold rises at the ss corner about as much as rppd rises at wcs, so
+  the current moves between 0.946 (fast, 85 C) and 1.047 (slow, -40 C) of
+  its typical value, where Q1's PTAT core moves between 0.71 and 1.32.
+  MP2S feeds MNS through RD2S. The start-up is the delta-VBE core's, with
+  QSS beside QFS on RD1S's lower end. The LNA sizing notes give the laws
+  at the corners.
+- MPR, a PMOS of Q1's core, and MPRT, a PMOS of the threshold core, feed
+  the replica QR (one emitter) with Q1's current over 20, 0.6 of it from
+  MPR and 0.4 from MPRT. Q1's current therefore reads 0.842 of its typical
+  value at the slow corner and -40 C against 0.932 at the fast corner and
+  -40 C, where the PTAT core alone gives 0.706 against 0.861, and IIP3 at
+  the slow corner gains more than the noise figure loses. QR's emitter
+  resistor is 20 RE, so Q1 runs at 20 times the replica's current at the
+  same current density.
+- MPS, a PMOS of the threshold core, feeds the sink's reference through
+  RSD (2 kohm), and the hbt_mirror multiplies it by 14.
 - The PMOS devices are 16 um by 4 um for a core's unit. The mirror outputs'
   widths follow from the current ratios. Drop resistors (RD1, RD2, RSD and the
   sense resistors) keep every PMOS inside its 1.6 V window at 2.625 V and
   keep the cores' HBTs below 1.5 V of VCE.
 
 The sizing's bias closure simulates the written netlist at tt and 27 C and
-scales MPR and MPS so that Q1 and Q2 carry the planned currents. The mirror
-outputs need 3.4 % and 1.7 % more width than the ratio alone gives, because
+scales MPR, MPRT and MPS so that Q1 and Q2 carry the planned currents. The mirror
+outputs need 3.0 % and 2.1 % more width than the ratio alone gives, because
 their drains sit at other voltages than the core's diode and their finger
 counts differ.
 
@@ -113,33 +125,36 @@ operating points settled half started (runs not kept).
 
 The startup bench ramps VDD from 0 V to the corner's supply in 10 ns and in
 100 us, with no initial conditions or node guesses, so each transient starts
-from the all-off state. It reads five branch currents (the diode QA of each
-core, Q1, Q2 and the sink's fourteen outputs) 20 us after the end of each
+from the all-off state. It reads five branch currents (each core's own
+device, QA of the delta-VBE core and QFS of the threshold core, Q1, Q2 and
+the sink's fourteen outputs) 20 us after the end of each
 ramp and compares them with an op of the same deck at full supply, which is
 the dc bench's analysis on the same netlist and corner. Every branch settles
-within 0.21 % at every corner and temperature (worst at tt and -40 C, Q1's
-core diode after the fast ramp).
+within 0.009 % at every corner and temperature (worst at slow and -40 C, the
+threshold core's QFS after the fast ramp).
 
 The lv devices do not hold their 1.6 V window during the fast ramp.
 
 - With a 10 ns ramp every PMOS of the cores and mirrors sees more than
   1.6 V, because its source rises with VDD while the load on its drain holds
-  the drain near 0 V. The worst is MP3, the start-up's sense PMOS, at 3.55 V
-  (fast, 85 C). Its drain sits on 250 kohm alone, and when QS pulls the
+  the drain near 0 V. The worst is MP3, the start-up's sense PMOS of Q1's
+  core, at 3.76 V (fast, 85 C, at reltol 1e-5; 3.55 V at the earlier point
+  and ngspice's default tolerance). Its drain sits on 250 kohm alone, and when QS pulls the
   mirror line down, the drain swings 0.7 V below VSS, which we take to be
   coupling through MP3's gate-drain capacitance (tt and 27 C, a transient of
   the bench's deck with its nodes written out, not kept).
-- With a 100 us ramp the largest spread is 1.497 V (fast, 85 C), the
+- With a 100 us ramp the largest spread is 1.494 V (fast, -40 C), the
   operating point's own.
 - The startup_mos_v row therefore stays pending. Each drain would need to
   follow VDD during a fast ramp without upsetting the start-up's sense, or
   the current sources would need devices rated for the whole supply. No
   such change is drawn yet.
 
-Without its start-up (the fault startup_removed), each core still starts in
-ngspice at every corner and temperature and in both ramps (0.037 % worst
-settle error), so that entry is not caught and is listed in the pending
-list.
+Without its start-up (the fault startup_removed), the delta-VBE core of the
+earlier points still started in ngspice at every corner and temperature.
+The threshold core does not: with both start-ups removed, the settle error
+reads 99.9994 % at the fast corner and 85 C and misses the row at three of
+the nine points, so the entry now catches the fault.
 
 Ground
 ------
@@ -183,11 +198,12 @@ Sizing
 ------
 
 ishlay/sizing sizes the LNA from an attempt's choices (``sizing/*.toml``),
-the LNA specification table and the kit's device data, and writes
-cells/lna.toml (``make sizing``, which ``make build`` runs, and signoff's
-rebuilt check compares with the committed file). The committed point is
-sizing/sink_supply.toml, chosen from fifteen attempts in the LNA sizing
-notes.
+the LNA specification table, the kit's device data and the MIM arrays' plate
+capacitance (cells/cmim_plates.toml), and writes cells/lna.toml (``make
+sizing``, which ``make build`` runs, and signoff's rebuilt check compares
+with the committed file). The committed point is
+sizing/threshold_knee2.toml, chosen from twenty-eight attempts in the LNA
+sizing notes.
 
 - Device data come from ngspice's own VBIC. An operating point of one
   npn13G2 gives gm, g_pi, the capacitances and the intrinsic base
@@ -198,66 +214,84 @@ notes.
   voltage.
 - The model solves the emitter and collector nodes of Q1 with the base on
   CB, the follower with its active pull-down (the sink lets go of
-  gm_sink Rc2 of Q2's current) and Q2's input admittance as the collector's
-  load. The noise terms are Q1's collector and base shot noise, its base and
-  emitter resistances, Rdeg, RE, RL and the follower's sink, each carried to
-  RFOUT through the same nodes.
+  gm_sink Rc2 of Q2's current), Q2's input admittance as the collector's
+  load, and the plate capacitance at RFIN, behind CIN, at Q1's emitter, at
+  the follower's output and at RFOUT. The noise terms are Q1's collector and
+  base shot noise, its base and emitter resistances, Rdeg, RE, RL, the
+  follower's sink, and Q2's base and emitter resistance, base shot noise and
+  R2E at the follower's input, each carried to RFOUT through the same nodes.
 - Each core's current is read from the drawn core at every corner and
-  temperature. Q1 and its replica follow the first core's law, and the sink
-  follows the sink core's.
-- Q1's current is the largest that keeps S11 1 dB inside its row at tt and
-  27 C and at the fast corner at -40 C and 85 C. More current lowers the
-  input impedance below 50 ohm and raises gm, so it buys noise figure until
-  S11 stops it.
-- RL is the largest that leaves Q1 0.55 V of VCE and the sink's output
-  0.65 V at every corner and temperature (440 ohm). Both bind at the slow
-  corner and 85 C, where an attempt with 0.1 V less put both devices at
-  their knee and lost 1.4 dB of IIP3. S21 at 6 GHz, slow and 85 C, with
-  Q1's collector capacitance and the follower's input on the collector,
-  asks for 320 ohm or more to stay 2 dB above its row. Where the headroom
-  leaves less, the sizing prints the shortfall and writes the attempt all
-  the same, and the S21 row judges it.
-- The sink takes what the supply row leaves at the fast corner and 85 C, less
-  0.8 mA, about four sigma of the supply current's mismatch there over 300
-  samples (LNA sizing notes, section Supply margin from the Monte Carlo).
+  temperature. The sink follows the threshold core's law, and Q1 and its
+  replica a mix of 0.6 of the PTAT core's law and 0.4 of the threshold
+  core's.
+- Q1's current is the largest that keeps S11 with the plate capacitance
+  0.3 dB inside its row at tt and 27 C and at the fast corner at -40 C and
+  85 C. More current lowers the input impedance below 50 ohm and raises gm,
+  so it buys noise figure until S11 stops it.
+- RL is the largest that leaves Q1 0.55 V of VCE and each of the sink's
+  output devices 0.51 V at every corner and temperature (490 ohm). The
+  sink's devices bind, at the slow corner and -40 C, and 0.04 V more for
+  them (threshold_knee) raised IIP3 at the slow corner and 85 C by 0.5 dB
+  and took the noise figure within 0.004 dB of its row. S21 at 6 GHz, slow
+  and 85 C asks for 430 ohm or more to stay 2 dB above its row.
+- The sink takes what the supply row leaves at the fast corner and 85 C,
+  less 0.8 mA (LNA sizing notes, section Supply margin from the Monte
+  Carlo), 3.46 mA at tt and 27 C.
 - RC2 keeps Q2 0.1 V below the VCE row at the fast corner and 85 C, and at
-  least the attempt's 180 ohm of pull-down drive. The drive and R2E (20 ohm)
-  were chosen for IIP3 by the two-tone runs of the sizing study.
+  least the attempt's 140 ohm of pull-down drive, which the two-tone runs of
+  the sizing study found near the best for the larger sink.
+- The sizing then reads the written netlist back. Where the drawn devices
+  fall short of their VCE, or S11 with the plates misses its target, the
+  model's rule moves by the difference and the attempt is sized again. It
+  prints S11 with and without the plate capacitance at every corner and
+  temperature from a deck of its own (ishlay/sizing/plates.py), because the
+  schematic holds kit devices only. For the committed point S11 with the
+  plates is -10.35 dB at worst (fast, -40 C, 6 GHz), against -10.98 dB
+  without them.
 
 tests/test_sizing.py holds the model within 0.3 dB of ngspice on the
 committed netlist at 3.5 GHz, tt and 27 C. The run of the committed point
-read S21 16.13 dB and NF 3.65 dB, against the model's 16.18 dB and 3.47 dB.
+read S21 16.17 dB and NF 3.51 dB, against the model's 16.32 dB and 3.47 dB.
 The model leaves out the bias network's noise (the cores, the PMOS mirrors
-and RISO), which is one reason it reads NF low.
+and RISO).
 
 The sizing prints the trade. For the committed point (``python -m
-ishlay.sizing sizing/sink_supply.toml``) it gave the following.
+ishlay.sizing sizing/threshold_knee2.toml``) it gave the following, with the
+plate capacitance counted.
 
-.. list-table:: Noise factor terms at slow, 85 C, 6 GHz (NF 4.05 dB by the model)
+.. list-table:: Noise factor terms at slow, 85 C, 6 GHz (NF 4.56 dB by the model)
    :header-rows: 1
 
    * - source
      - share of F - 1
    * - Q1 collector shot noise
-     - 0.425
+     - 0.538
    * - RL
-     - 0.419
+     - 0.434
    * - Rdeg
-     - 0.270
+     - 0.303
    * - Q1 base and emitter resistance
-     - 0.237
+     - 0.244
+   * - Q2's input (base and emitter resistance, base shot noise, R2E)
+     - 0.165
    * - RE
-     - 0.150
-   * - follower and sink
-     - 0.036
+     - 0.121
+   * - follower's sink and Q2's shot noise at the output
+     - 0.048
    * - Q1 base shot noise
-     - 0.005
+     - 0.004
 
-Its estimates of each stage's IIP3 alone are -0.8 dBm for Q1 and -8.2 dBm
+The model's 4.56 dB holds the plates, which the schematic's noise bench
+does not see. The bench read 4.46 dB there without them, and the model puts
+the plates' own cost near 0.15 dB (LNA sizing notes, section Chosen point),
+so the noise figure after extraction is expected to land near its row or
+above it.
+
+Its estimates of each stage's IIP3 alone are -3.4 dBm for Q1 and -3.1 dBm
 for the follower at tt, 27 C and 3.5 GHz, from a degenerated junction's
 2 sqrt(2) VT (1 + gm R)^1.5. They leave out the pull-down and the headroom,
-so they only rank the stages. The ip3 bench read -4.21 dBm for the block at
-that point (sink_supply's attempt run).
+so they only rank the stages. The ip3 bench read -4.01 dBm for the block at
+tt and 27 C (the whole signoff run below).
 
 Benches
 -------
@@ -290,6 +324,18 @@ polynomial of known IIP3 sampled at uneven steps.
   fortieth the same point read IIP3 0.14 to 0.22 dB higher at the three
   pairs. Halving the step again would move it by about a third of that, as
   the trapezoidal rule's error falls with the square of the step (not run).
+- Every simulation of the LNA runs at reltol 1e-5 (signoff/lna.toml,
+  [spice] options). On the committed netlist of the earlier point at tt and
+  27 C one ip3 run read -4.21 dBm at ngspice's default of 1e-3, -4.22 dBm at
+  1e-4, -4.35 dBm at 1e-5 and -4.38 dBm at 1e-6, so 1e-5 takes away the
+  0.15 dB that a second simulation with independent benches had found, and
+  the last 0.03 dB to 1e-6 stays unresolved (at 1e-7 the IM3 slopes drifted
+  to 3.1 and the reading rose again). tests/test_ip3_deck.py runs the ip3
+  deck itself at the configuration's tolerance on a stand-in whose output is
+  a memoryless cubic of its input and holds each pair within 0.005 dB of the
+  hand value, near -5 and near -15 dBm. At 1e-3 the same deck reads 0.026 dB
+  high, which the test also shows. The dc, sp and noise figures do not move
+  with the tolerance.
 
 The startup bench (benches/startup.sp) is written by write_startup.py from
 the netlist, like the dc bench, so it reads every lv MOS and every branch that
@@ -320,25 +366,31 @@ compresses, when the sweep never compresses or brackets the point more than
 it within 0.05 dB of the closed form of y = a1 x - a3 x^3.
 
 One run of each bench on the LNA at tt and 27 C, repeated with ngspice in
-its folder of the signoff run below, took 0.28 s (dc), 0.29 s and 0.16 s for
-the post script (sp) and 0.18 s (noise). One ip3 run (six transients) took
-87 s. Single runs at tt and 27 C with ``signoff sim ... -j 1`` took 6.8 s
-(startup), 118 s (lead_ip3) and 94 s (p1db, 33 transients), beside other
-simulations on the other cores. ``signoff run signoff/lna.toml`` makes 129
+its folder of an earlier signoff run, took 0.28 s (dc), 0.29 s and 0.16 s
+for the post script (sp) and 0.18 s (noise). At reltol 1e-5 single runs at
+tt and 27 C with ``signoff sim ... -j 1`` on the earlier point took 136 to
+178 s of CPU for ip3 (104 to 136 s at 1e-3, the spread from other
+simulations on the machine), 159 to 169 s for p1db (108 to 121 s),
+149 s for lead_ip3 (139 s) and 10 s for startup. The transients keep their
+time points and pay in Newton iterations, 1.31 times as many for ip3 and
+1.25 for lead_ip3, while p1db also has steps rejected (1.75). ``signoff run signoff/lna.toml`` makes 129
 dc, 69 sp, 69 noise, 9 ip3, 9 startup, 9 lead, 3 lead_noise, 3 lead_ip3 and
 9 p1db runs.
 
 Results
 -------
 
-From ``signoff run signoff/lna.toml -j 2`` on the working tree on 2026-12-24,
-on the schematic. Every row waits for the layout or for a bench of a later
-step, and the run ended in SIGNOFF FAIL only because its rebuilt check found
-no build/benches/dc.sp (the run followed ``make update`` and not ``make
-build``). The specification's rows with mismatch run their 20 samples at tt
-at -40, 27 and 85 C, so signoff/lna.toml adds two rows of our own,
-idd_fast_mismatch (the supply current with 20 samples at the fast corner)
-and vce_corners (VCE at every corner and temperature).
+From ``signoff run signoff/lna.toml -j 7`` on the working tree on
+2026-12-24 at the committed point threshold_knee2, on the schematic, at
+reltol 1e-5. It took 10 min 20 s of wall time and 64 min of CPU on seven
+cores. Every row waits for the layout, and the run ended in SIGNOFF FAIL
+only because signoff/pending still held the earlier point's rows, three of
+which no longer had anything failing under them (iip3/schematic,
+iip3_lead/schematic and the fault startup_removed), and so had to go. The
+specification's rows with mismatch run their 20 samples at tt at -40, 27
+and 85 C, so signoff/lna.toml adds two rows of our own, idd_fast_mismatch
+(the supply current with 20 samples at the fast corner) and vce_corners
+(VCE at every corner and temperature).
 
 .. list-table::
    :header-rows: 1
@@ -350,99 +402,100 @@ and vce_corners (VCE at every corner and temperature).
      - margin
    * - s11
      - -10 dB
-     - -11.13 dB
-     - tt, -40 C, sample 20
-     - 1.13 dB
+     - -11.93 dB
+     - tt, -40 C, sample 15
+     - 1.93 dB
    * - s21
      - 10 dB
-     - 13.46 dB
-     - tt, 85 C, sample 7
-     - 3.46 dB
+     - 12.56 dB
+     - tt, 85 C, sample 17
+     - 2.56 dB
    * - nf
      - 4.5 dB
-     - 4.27 dB
-     - tt, 85 C, sample 17
-     - 0.23 dB
+     - 4.25 dB
+     - tt, 85 C, sample 2
+     - 0.25 dB
    * - idd
      - 6 mA
-     - 4.72 mA
-     - tt, 85 C, sample 19
-     - 1.28 mA
+     - 5.34 mA
+     - tt, -40 C, sample 4
+     - 0.66 mA
    * - vce
      - 1.5 V
-     - 1.374 V
+     - 1.319 V
      - tt, -40 C, sample 17
-     - 0.126 V
+     - 0.181 V
    * - mos_v
      - 1.6 V
-     - 1.497 V
-     - fast, 85 C
-     - 0.103 V
+     - 1.494 V
+     - fast, -40 C
+     - 0.106 V
    * - stability
      - 1
-     - 1.0063
+     - 1.0059
      - fast, -40 C
-     - 0.0063
+     - 0.0059
    * - iip3
      - -5 dBm
-     - -6.23 dBm
-     - slow, -40 C, 3.5 GHz
-     - missed by 1.23 dB
+     - -4.82 dBm
+     - slow, -40 C
+     - 0.18 dB
    * - startup
      - 5 %
-     - 0.21 %
-     - tt, -40 C, 10 ns ramp
-     - 4.79 %
+     - 0.009 %
+     - slow, -40 C, 10 ns ramp
+     - 4.99 %
    * - startup_mos_v
      - 1.6 V
-     - 3.55 V
+     - 3.76 V
      - fast, 85 C, 10 ns ramp (MP3)
-     - missed by 1.95 V
+     - missed by 2.16 V
    * - s11_lead
      - -10 dB
-     - -10.87 dB
+     - -10.96 dB
      - fast, -40 C
-     - 0.87 dB
+     - 0.96 dB
    * - s21_lead
      - 10 dB
-     - 13.03 dB
+     - 11.99 dB
      - slow, 85 C
-     - 3.03 dB
+     - 1.99 dB
    * - stability_lead
      - 1
-     - 1.0064
+     - 1.0060
      - fast, -40 C
-     - 0.0064
+     - 0.0060
    * - nf_lead
      - 4.5 dB
-     - 4.38 dB
+     - 4.46 dB
      - slow, 85 C
-     - 0.12 dB
+     - 0.04 dB
    * - iip3_lead
      - -5 dBm
-     - -6.20 dBm
+     - -4.80 dBm
      - slow, -40 C
-     - missed by 1.20 dB
+     - 0.20 dB
    * - idd_fast_mismatch (own)
      - 6 mA
-     - 5.45 mA
-     - fast, 85 C, sample 19
-     - 0.55 mA
+     - 5.47 mA
+     - fast, -40 C, sample 4
+     - 0.53 mA
    * - vce_corners (own)
      - 1.5 V
      - 1.415 V
      - fast, -40 C (QB)
      - 0.085 V
 
-The rows of the power-up and supply-lead benches run at every corner without
-mismatch. With the supply lead every row reads as on an ideal supply to
-within 0.03 dB, so the damped bypass (20 pF and 3 ohm) holds the supply.
-Q1's VCE with 20 samples at the fast corner and -40 C reaches 1.483 V
-(``signoff sim signoff/lna.toml dc --corner fast --samples 20``), above the
-vce row's 1.374 V at tt.
+Every binding row but startup_mos_v is met on the schematic. The rows of
+the power-up and supply-lead benches run at every corner without mismatch.
+With the supply lead every row reads as on an ideal supply to within
+0.02 dB, so the damped bypass (20 pF and 3 ohm) holds the supply. The
+sizing's S11 with the MIM plates' capacitance, which the schematic does not
+hold, is -10.35 dB at the fast corner and -40 C (LNA sizing notes, section
+Chosen point).
 
 The corners without mismatch, from the sizing study's run of the same
-netlist (``make attempt ATTEMPT=sizing/sink_supply.toml``, which runs
+netlist (``make attempt ATTEMPT=sizing/threshold_knee2.toml``, which runs
 ``signoff sim`` for each bench and corner), gave the following.
 
 .. list-table::
@@ -455,29 +508,28 @@ netlist (``make attempt ATTEMPT=sizing/sink_supply.toml``, which runs
      - supply
      - VCE largest
    * - tt, -40 / 27 / 85 C
-     - -11.83 / -12.04 / -12.27 dB
-     - 14.73 / 14.40 / 14.01 dB
-     - 3.07 / 3.68 / 4.16 dB
-     - 3.73 / 4.19 / 4.55 mA
-     - 1.267 / 1.085 / 1.143 V
+     - -12.27 / -13.47 / -14.43 dB
+     - 14.23 / 13.62 / 13.07 dB
+     - 2.89 / 3.60 / 4.19 dB
+     - 5.20 / 5.17 / 5.12 mA
+     - 1.256 / 1.030 / 1.038 V
    * - slow, -40 / 27 / 85 C
-     - -12.73 / -13.04 / -13.40 dB
-     - 13.99 / 13.55 / 13.02 dB
-     - 3.24 / 3.87 / 4.38 dB
-     - 3.29 / 3.67 / 3.96 mA
-     - 1.162 / 1.096 / 1.148 V
+     - -13.62 / -15.12 / -16.33 dB
+     - 13.34 / 12.64 / 11.98 dB
+     - 3.07 / 3.83 / 4.46 dB
+     - 5.09 / 5.04 / 4.96 mA
+     - 1.099 / 0.945 / 0.966 V
    * - fast, -40 / 27 / 85 C
-     - -10.87 / -11.01 / -11.16 dB
-     - 15.31 / 15.05 / 14.77 dB
-     - 2.93 / 3.52 / 3.99 dB
-     - 4.28 / 4.82 / 5.25 mA
-     - 1.415 / 1.185 / 1.223 V
+     - -10.98 / -11.95 / -12.71 dB
+     - 14.96 / 14.43 / 13.97 dB
+     - 2.74 / 3.42 / 3.98 dB
+     - 5.32 / 5.31 / 5.27 mA
+     - 1.415 / 1.263 / 1.295 V
 
-The stretch rows read S12 -63.0 dB worst (met), S22 -2.50 dB worst at fast
+The stretch rows read S12 -60.1 dB worst (met), S22 -2.42 dB worst at fast
 and -40 C (missed, the follower's output is far from 50 ohm), nf_stretch
-4.38 dB at slow and 85 C (missed) and P1dB -18.48 dBm at slow and -40 C
-(missed, table below). The whole run took 21 min 21 s on two cores, with the
-Monte Carlo below running on other cores beside it.
+4.46 dB at slow and 85 C (missed) and P1dB -17.81 dBm at slow and -40 C
+(missed, table below).
 
 .. list-table:: Input P1dB, least of the three tones, in dBm
    :header-rows: 1
@@ -487,22 +539,22 @@ Monte Carlo below running on other cores beside it.
      - 27 C
      - 85 C
    * - tt
-     - -17.40
-     - -16.71
-     - -16.37
+     - -15.92
+     - -15.54
+     - -15.33
    * - slow
-     - -18.48
-     - -17.96
-     - -17.87
+     - -17.81
+     - -17.43
+     - -17.14
    * - fast
-     - -16.18
-     - -15.49
-     - -15.08
+     - -14.88
+     - -14.47
+     - -14.42
 
-P1dB lies 12.2 to 12.6 dB below IIP3, not the 9.6 dB of a pure cubic, so the
-output compresses on something harder than the devices' third-order term.
-The follower's class-A sink is the likely limit, because it can pull RFOUT
-down by no more than its current into the load (not checked by a run).
+P1dB lies 11.5 to 13.0 dB below IIP3, not the 9.6 dB of a pure cubic, so
+the output compresses on something harder than the devices' third-order
+term. The follower's class-A sink is the likely limit, because it can pull
+RFOUT down by no more than its current into the load (not checked by a run).
 
 Faults
 ~~~~~~
@@ -511,7 +563,9 @@ The fault entries of signoff/lna.toml patch the netlist writer and rebuild
 the netlist with ``make update-lna``. signoff can catch a fault on a row
 only when the row passes without it, and every row of the LNA waits for its
 layout, so it judges them on each row's schematic item. The figures come
-from the faults check of the same run.
+from the faults check of the same run, and for the two entries that signoff
+does not simulate, from ``signoff sim signoff/lna.toml sp --samples 20`` on
+the patched netlist.
 
 .. list-table::
    :header-rows: 1
@@ -521,21 +575,22 @@ from the faults check of the same run.
      - figure under the patch
      - caught
    * - mirror_half_vce
-     - Q1's replica PMOS at half its width
-     - VCE 1.90 V (tt, -40 C, sample 17)
+     - the PMOS devices that feed Q1's replica (MPR, MPRT) at half their
+       width
+     - VCE 1.79 V (tt, -40 C, sample 17)
      - yes
    * - mirror_half_s11
      - the same
-     - S11 -17.75 dB worst, better than without the patch
+     - S11 -16.60 dB worst, better than without the patch
      - no, listed
    * - mirror_half_s21
      - the same
-     - S21 11.92 dB least (tt, 85 C, sample 7)
+     - S21 10.61 dB least (tt, 85 C, sample 17)
      - no, listed
    * - startup_removed
      - both cores without their start-up
-     - 0.037 % worst settle error (fast, 85 C)
-     - no, listed
+     - settle error 99.9994 % (fast, 85 C), three of nine points missed
+     - yes
 
 Monte Carlo
 ~~~~~~~~~~~
@@ -543,7 +598,10 @@ Monte Carlo
 The rows with samples were run over 300 fixed seeds outside CI, at the points
 where the specification takes its 20 (tt at -40, 27 and 85 C, and the fast
 corner for the own supply row). A sample passes a row when it meets it at
-every temperature. The run took about 4 min 40 s on six cores.
+every temperature. The run of the committed point (``make mc JOBS=7``) took
+4 min 46 s on seven cores. At the fast corner and 85 C the supply current
+has a mean of 5.26 mA and a sigma of 0.080 mA over the 300 samples, worst
+5.54 mA, against 0.19 mA and 5.84 mA at the earlier point sink_supply.
 
 .. mc table start, written by benches/mc_table.py; do not edit between the marks
 
@@ -558,45 +616,46 @@ every temperature. The run took about 4 min 40 s on six cores.
    * - s11
      - at most -10 dB
      - 100.0 % (300 of 300, at -40, 27, 85 C)
-     - -10.87 dB
+     - -11.76 dB
      - tt, -40 C, sample 197
    * - s21
      - at least 10 dB
      - 100.0 % (300 of 300, at -40, 27, 85 C)
-     - 13.4 dB
-     - tt, 85 C, sample 279
+     - 12.21 dB
+     - tt, 85 C, sample 187
    * - nf
      - at most 4.5 dB
      - 100.0 % (300 of 300, at -40, 27, 85 C)
-     - 4.298 dB
+     - 4.339 dB
      - tt, 85 C, sample 263
    * - idd
      - at most 6 mA
      - 100.0 % (300 of 300, at -40, 27, 85 C)
-     - 5.064 mA
-     - tt, 85 C, sample 97
+     - 5.393 mA
+     - tt, 27 C, sample 292
    * - vce
      - at most 1.5 V
      - 100.0 % (300 of 300, at -40, 27, 85 C)
-     - 1.449 V
+     - 1.367 V
      - tt, -40 C, sample 279
    * - idd_fast_mismatch
      - at most 6 mA
      - 100.0 % (300 of 300, at -40, 27, 85 C)
-     - 5.844 mA
-     - fast, 85 C, sample 97
+     - 5.547 mA
+     - fast, 27 C, sample 292
 
 .. mc table end
 
 Two-tone results
 ~~~~~~~~~~~~~~~~
 
-IIP3 misses its row at four of the nine points, the slow corner's three and
-tt at -40 C. It is lowest at the slow corner and -40 C, where Q1's PTAT current is 0.71
-times its typical value, and it reads -2.45 dBm at best (fast, 85 C). The
-LNA sizing notes give the attempts behind it and what bounds it.
+IIP3 meets its row at all nine points. It is lowest at the slow corner and
+-40 C (-4.82 dBm), where Q1's current is 0.84 times its typical value, and
+reads -3.45 dBm at best (fast, 85 C). At the slow corner it is also low at
+85 C (-4.74 dBm), where the sink's output devices sit nearest their knee.
+The LNA sizing notes give the attempts behind it.
 
-.. list-table:: IIP3, least of the three tone pairs, in dBm
+.. list-table:: IIP3, least of the three tone pairs, in dBm, at reltol 1e-5
    :header-rows: 1
 
    * - corner
@@ -604,28 +663,32 @@ LNA sizing notes give the attempts behind it and what bounds it.
      - 27 C
      - 85 C
    * - tt
-     - -5.07
-     - -4.21
-     - -4.07
+     - -4.45
+     - -4.01
+     - -3.88
    * - slow
-     - -6.23
-     - -5.50
-     - -5.55
+     - -4.82
+     - -4.57
+     - -4.74
    * - fast
-     - -3.77
-     - -2.76
-     - -2.45
+     - -4.00
+     - -3.57
+     - -3.45
 
 Open items
 ----------
 
 - The layout, so that signoff can judge the rows after extraction, and the
-  area. The committed capacitors alone hold 61 pF, about 40,700 um2 of MIM,
-  twice the area stretch row, and the bias cores' resistors add to it.
-- The IIP3 row, which misses by 1.23 dB (LNA sizing notes), and iip3_lead
-  with it.
-- The lv window during a 10 ns power-up (startup_mos_v), missed by 1.95 V.
-- Three fault entries that the schematic does not catch.
-- The thin margins. S11 at the fast corner is within 0.87 dB of its row, the
-  noise figure within 0.12 dB at slow and 85 C, and Q1's VCE at fast and
-  -40 C reaches 1.483 V over 20 samples.
+  area. The committed capacitors hold 47 cap_cmim units of 36,300 um2 of
+  MIM, about 1.8 times the area stretch row, and the bias cores' resistors
+  add to it.
+- The noise figure after extraction. It is 0.036 dB inside its row at the
+  slow corner and 85 C on the schematic, and the model puts the MIM plates'
+  own cost near 0.15 dB, so the layout must find margin (shorter Q1 wiring,
+  a smaller CIN plate, or less Rdeg paid from IIP3's 0.18 dB).
+- The lv window during a 10 ns power-up (startup_mos_v), missed by 2.16 V.
+- Two fault entries that the schematic does not catch (mirror_half_s11 and
+  mirror_half_s21).
+- The thin margins. Beside the noise figure, IIP3 is within 0.18 dB of its
+  row at the slow corner and -40 C, S11 with the plate capacitance within
+  0.35 dB, and mu within 0.006 of 1 at the fast corner and -40 C.

@@ -15,8 +15,10 @@ at -40, 27 and 85 C, without mismatch::
 
 The target writes build/attempts/NAME with the sizing's report (sizing.txt),
 the netlist, its own dc deck and the worst figure of every row
-(summary.txt, from benches/attempt_summary.py). One attempt takes about
-ten minutes on two cores, most of it in the ip3 bench.
+(summary.txt, from benches/attempt_summary.py). One attempt took about
+ten minutes on two cores at ngspice's default tolerance, most of it in the
+ip3 bench, and about fifteen on three cores at reltol 1e-5 beside other
+attempts.
 
 What an attempt chooses and what the sizing derives
 ---------------------------------------------------
@@ -29,14 +31,24 @@ margins kept below the rows. The sizing then derives the rest in this order
 (the LNA notes, section Sizing).
 
 - The law of each bias core, read from the drawn core at every corner and
-  temperature.
-- Q1's current, the largest that keeps S11 1 dB inside its row at tt and
-  27 C and at the fast corner at -40 and 85 C.
-- RL, the largest that leaves Q1 and the sink's output their least voltages
-  at every corner and temperature, or the attempt's ceiling rl_most_ohm.
+  temperature. Where Q1 takes a share of its current from the sink's
+  threshold-referenced core, its law is the mix of the two.
+- Q1's current, the largest that keeps S11 inside its row less the margin
+  at tt and 27 C and at the fast corner at -40 and 85 C. With plates = true
+  the model carries the MIM arrays' plate capacitance (section Plate
+  capacitance below).
+- RL, the largest that leaves Q1 and the sink's output devices their least
+  VCE at every corner and temperature, or the attempt's ceiling
+  rl_most_ohm.
 - The sink, from what the supply row leaves at the fast corner and 85 C less
   the supply margin.
 - Rc2, the least that keeps Q2 0.1 V below the VCE row.
+
+The sizing then writes the netlist and reads it back. Where Q1's or the
+sink's output devices fall short of their VCE on the drawn netlist, or S11
+with the plate capacitance misses its target, the model's rule moves by the
+difference and the attempt is sized again (section Closing on the drawn
+netlist below).
 
 Attempts
 --------
@@ -481,16 +493,527 @@ is about three sigma. sink_supply keeps 0.8 mA, about four sigma of that
 spread, and gives up 0.16 mA of the sink's current, which costs 0.33 dB of
 IIP3 at the slow corner and -40 C and nothing in the other rows.
 
+The threshold-referenced sink core
+----------------------------------
+
+Every current of a delta-VBE core is VT ln 12 over RP, and VBE hardly moves
+with the process corner, so the current follows the resistor corner. A core
+whose current is an lv NMOS's Vgs over an rppd RP does not, because the
+NMOS threshold rises at the ss corner about as much as rppd rises at wcs.
+In the threshold core (cells/write_netlists.py, threshold_core) MN
+(sg13_lv_nmos, 4/1) holds RP's top at its own Vgs, and QF, driven from MN's
+drain, feeds RP from the PMOS mirror's diode MP1 through RD1. More current
+raises MN's gate, which pulls QF's base down, so the loop holds
+I = Vgs / RP. MP2 feeds MN through RD2, and the start-up is the delta-VBE
+core's, with QS beside QF. QS's collector sits on RD1's lower end, because
+on the mirror line it would see 1.58 V of VCE at the fast corner and 85 C.
+RP is 15.5 kohm of rppd 1 um wide, and RD1 12 kohm, which leaves QF 0.74 V
+of VCE at the slow corner and -40 C where the delta-VBE core's 25 kohm left
+0.34 V.
+
+.. list-table:: Core current over its value at tt and 27 C (sizing's core runs)
+   :header-rows: 1
+
+   * - core
+     - slow, -40 C
+     - slow, 85 C
+     - fast, 85 C
+     - slow -40 C over fast 85 C
+     - slow 85 C over fast 85 C
+   * - delta-VBE, 2.25 kohm rsil and 250 ohm rppd
+     - 0.834
+     - 0.910
+     - 1.198
+     - 0.696
+     - 0.760
+   * - threshold, NMOS 4/1 and 15.5 kohm rppd
+     - 1.047
+     - 0.975
+     - 0.946
+     - 1.107
+     - 1.031
+
+tests/test_sizing.py holds the threshold core's current times RP, by hand
+from the kit's sheet resistance and contacts, to the Vgs of a lone NMOS of
+the same size at that current and drain voltage (a second simulation)
+within 1 % at tt and 27 C, slow and -40 C and fast and 85 C.
+
+sink_threshold keeps every choice of sink_supply and puts the sink on this
+core. The supply row then leaves the sink 2.95 mA instead of 2.32 mA, and
+at the slow corner and -40 C the sink keeps 1.05 times its typical current
+instead of 0.83. Its run met every binding row on the schematic, IIP3 by
+0.14 dB (-4.86 dBm at slow and -40 C) and the noise figure by 0.11 dB. Its
+S11 without the plate capacitance is -10.87 dB at the fast corner and
+-40 C, as sink_supply's, and -8.89 dB with it (next section), so it is not
+a point that the layout can keep.
+
+Plate capacitance of the MIM arrays
+-----------------------------------
+
+The kit's cap_cmim model has no capacitance from its plates to the
+substrate, and the extracted cmim_array primitive shows it. The primitives'
+signoff run extracts 8.54 fF per 29 um unit from the Metal5 bottom plate to
+VSS, 2.30 fF from the TopMetal1 top plate and 3.85 fF between the plates
+beside the kit device. ``make plates`` writes these per-unit values into
+cells/cmim_plates.toml from that extraction, and CI holds the committed
+file to the extraction of its own run (``make plates-check``). Each array
+of the LNA is written top plate first, so CIN's bottom plates sit on RFIN
+and its top plates on x1, and since CIN is a short at 6 GHz both land on
+the input. A unit smaller than 29 um gets the whole unit's values, which is
+an upper bound, because the fringe part does not shrink with the area.
+
+The sizing carries these shunts in its model at RFIN, x1, e1, e2 and RFOUT
+(plates = true in the attempt) and solves Q1's current with them. It also
+writes the drawn netlist into a deck of its own with the plate capacitance
+as ideal capacitors from each array's nodes to ground and prints S11 from 1
+to 6 GHz with and without them at every corner and temperature
+(ishlay/sizing/plates.py). The schematic itself keeps kit devices only, and
+signoff's benches will see the plates from the extraction once the layout
+exists. tests/test_plates.py holds the shunts against a hand sum and the
+deck's S11 against ``|Z - 50| / |Z + 50|`` of a stand-in at 6 GHz.
+
+On sink_threshold, the plates at the input take S11 at the fast corner
+and -40 C from -10.87 dB to -8.89 dB, at 6 GHz. The model shows why. At
+6 GHz Q1's emitter looks nearly resistive (16 - j0.6 ohm at 1.48 mA), while
+CDEG's 1 pF makes Rdeg's branch 11.0 - j5.8 ohm, and the 0.18 pF of plates
+then pull the input further from 50 ohm. Sized with the plates
+(threshold_plates), Q1's current fell to 1.0 mA, and IIP3, the noise
+figure and Q1's VCE at the fast corner and -40 C all missed. Less bypass
+on Rdeg (0.5 pF) and a smaller CIN (14 pF, 10 units) made room for 1.4 mA
+(threshold_bypass).
+
+Closing on the drawn netlist
+----------------------------
+
+The model reads S11 and the headroom a little differently from ngspice, so
+the sizing checks both on the netlist that it writes. S11 with the plates
+is taken at the match's points (tt and 27 C, fast at -40 and 85 C), and it
+must land no more than 0.1 dB below the row less the attempt's margin. The
+least VCE of Q1's devices and of the sink's output devices is read from the
+dc deck at the slow and fast corners at -40 and 85 C. Where either misses,
+the model's S11 target or its headroom rule moves by the difference and the
+attempt is sized again, at most six times. For the committed point the
+model's S11 target moved by 0.30 dB, and its headroom rule by 0.10 V for Q1
+and 0.07 V for the sink, before the drawn netlist met them.
+
+Headroom as each device's own VCE
+---------------------------------
+
+The earlier attempts bounded the voltage of node e2, the sink's
+collectors. Each of the sink's output devices has its own 3 x 13 um
+emitter rppd, which at 0.25 mA and the wcs corner drops 0.3 V, so a bound on
+e2 left the devices themselves anywhere from 0.45 to 0.5 V. The rule now
+bounds each device's VCE (sink_vce_least_v, with Q1's vce_least_v), from the
+sink's current per unit and the emitter rppd at the resistor corner, and
+tests/test_sizing.py holds it to a hand value. RL is also found again once
+the sink's current is known, because the emitter drop depends on it. The
+attempts that bound e2 (sink_least_v) keep the RL that a 2.5 mA stand-in for
+the sink gave, so that their records still stand.
+
+Attempts with the threshold core
+--------------------------------
+
+From sink_threshold on, the sink's core is the threshold core and the runs
+use reltol 1e-5 for the transients (signoff/lna.toml, section [spice]),
+except sink_threshold's own, which ran at ngspice's default of 1e-3. From
+threshold_plates on, the sizing carries the plate capacitance, closes on
+the drawn netlist and bounds the sink's devices' own VCE. Every attempt
+keeps R2E 20 ohm, Cb 12 pF, Cout 4 pF, the 1:14 hbt_mirror and 0.8 mA of
+supply margin. Capacitances are in pF, resistances in ohm, currents in mA
+at tt and 27 C, VCE in V, and the S11 margin, in dB, is the one kept with
+the plates.
+
+.. list-table:: Values of the attempts with the threshold core (cells/lna.toml as written)
+   :header-rows: 1
+
+   * - attempt
+     - Q1's share
+     - CIN
+     - CDEG
+     - Rdeg
+     - RE
+     - Q2 Nx
+     - Rc2
+     - sink VCE
+     - S11 margin
+     - Q1
+     - RL
+     - sink
+     - S11 with plates
+   * - sink_threshold
+     - 0
+     - 20
+     - 1
+     - 14
+     - 620
+     - 4
+     - 180
+     - e2 at 0.65
+     - none
+     - 1.479
+     - 440
+     - 2.948
+     - -8.89
+   * - threshold_plates
+     - 0
+     - 20
+     - 1
+     - 14
+     - 620
+     - 4
+     - 180
+     - 0.49
+     - 0.5
+     - 0.999
+     - 560
+     - 3.606
+     - -10.51
+   * - threshold_bypass
+     - 0
+     - 14
+     - 0.5
+     - 14
+     - 620
+     - 4
+     - 180
+     - 0.49
+     - 0.5
+     - 1.397
+     - 450
+     - 3.060
+     - -10.54
+   * - threshold_share
+     - 0.4
+     - 14
+     - 0.5
+     - 14
+     - 620
+     - 4
+     - 180
+     - 0.49
+     - 0.5
+     - 1.297
+     - 470
+     - 3.401
+     - -10.53
+   * - threshold_rdeg12
+     - 0.4
+     - 14
+     - 0.5
+     - 12
+     - 620
+     - 4
+     - 180
+     - 0.49
+     - 0.5
+     - 1.208
+     - 490
+     - 3.508
+     - -10.51
+   * - threshold_rdeg10
+     - 0.4
+     - 14
+     - 0.5
+     - 10
+     - 620
+     - 4
+     - 180
+     - 0.49
+     - 0.5
+     - 1.120
+     - 510
+     - 3.615
+     - -10.51
+   * - threshold_noise
+     - 0.4
+     - 14
+     - 0.5
+     - 12
+     - 800
+     - 8
+     - 180
+     - 0.49
+     - 0.3
+     - 1.244
+     - 510
+     - 3.465
+     - -10.35
+   * - threshold_drive
+     - 0.4
+     - 14
+     - 0.5
+     - 12
+     - 800
+     - 8
+     - 220
+     - 0.49
+     - 0.3
+     - 1.243
+     - 510
+     - 3.465
+     - -10.35
+   * - threshold_light
+     - 0.4
+     - 14
+     - 0.5
+     - 12
+     - 800
+     - 8
+     - 140
+     - 0.49
+     - 0.3
+     - 1.245
+     - 510
+     - 3.464
+     - -10.35
+   * - threshold_lighter
+     - 0.4
+     - 14
+     - 0.5
+     - 12
+     - 800
+     - 8
+     - 100
+     - 0.49
+     - 0.3
+     - 1.248
+     - 510
+     - 3.459
+     - -10.34
+   * - threshold_knee
+     - 0.4
+     - 14
+     - 0.5
+     - 12
+     - 800
+     - 8
+     - 140
+     - 0.53
+     - 0.3
+     - 1.245
+     - 470
+     - 3.464
+     - -10.35
+   * - threshold_knee2
+     - 0.4
+     - 14
+     - 0.5
+     - 12
+     - 800
+     - 8
+     - 140
+     - 0.51
+     - 0.3
+     - 1.245
+     - 490
+     - 3.464
+     - -10.35
+   * - threshold_share3
+     - 0.3
+     - 14
+     - 0.5
+     - 12
+     - 800
+     - 8
+     - 140
+     - 0.49
+     - 0.3
+     - 1.271
+     - 490
+     - 3.382
+     - -10.34
+
+.. list-table:: Worst figure of each binding row and where it falls (corner, temperature)
+   :header-rows: 1
+
+   * - attempt
+     - S11 (dB)
+     - S21 (dB)
+     - NF (dB)
+     - IIP3 (dBm)
+     - supply (mA)
+     - VCE (V)
+   * - row
+     - -10 at most
+     - 10 at least
+     - 4.5 at most
+     - -5 at least
+     - 6 at most
+     - 1.5 at most
+   * - sink_threshold
+     - -10.87 fast -40
+     - 13.28 slow 85
+     - 4.392 slow 85
+     - -4.863 slow -40
+     - 5.26 fast 85
+     - 1.415 fast -40
+   * - threshold_plates
+     - -14.29 fast -40
+     - 13.26 slow 85
+     - 4.669 slow 85
+     - -8.022 slow -40
+     - 5.26 fast 85
+     - 1.679 fast -40
+   * - threshold_bypass
+     - -11.36 fast -40
+     - 13.04 slow 85
+     - 4.623 slow 85
+     - -5.007 slow -40
+     - 5.253 fast 85
+     - 1.44 fast -40
+   * - threshold_share
+     - -11.36 fast -40
+     - 13.05 slow 85
+     - 4.712 slow 85
+     - -4.707 slow 85
+     - 5.298 fast -40
+     - 1.415 fast -40
+   * - threshold_rdeg12
+     - -11.11 fast -40
+     - 13.21 slow 85
+     - 4.634 slow 85
+     - -5.271 slow 85
+     - 5.341 fast -40
+     - 1.474 fast -40
+   * - threshold_rdeg10
+     - -10.94 fast -40
+     - 13.34 slow 85
+     - 4.561 slow 85
+     - -6.018 slow -40
+     - 5.369 fast -40
+     - 1.539 fast -40
+   * - threshold_noise
+     - -11.01 fast -40
+     - 12.12 slow 85
+     - 4.436 slow 85
+     - -5.353 slow 85
+     - 5.319 fast -40
+     - 1.415 fast -40
+   * - threshold_drive
+     - -11.01 fast -40
+     - 12.12 slow 85
+     - 4.439 slow 85
+     - -6.161 slow 85
+     - 5.318 fast -40
+     - 1.415 fast -40
+   * - threshold_light
+     - -11 fast -40
+     - 12.04 slow 85
+     - 4.435 slow 85
+     - -5.026 slow 85
+     - 5.318 fast -40
+     - 1.415 fast -40
+   * - threshold_lighter
+     - -10.99 fast -40
+     - 11.88 slow 85
+     - 4.433 slow 85
+     - -5.082 slow 85
+     - 5.316 fast -40
+     - 1.415 fast -40
+   * - threshold_knee
+     - -10.96 fast -40
+     - 11.91 slow 85
+     - 4.496 slow 85
+     - -4.761 slow -40
+     - 5.318 fast -40
+     - 1.415 fast -40
+   * - threshold_knee2
+     - -10.98 fast -40
+     - 11.98 slow 85
+     - 4.464 slow 85
+     - -4.818 slow -40
+     - 5.318 fast -40
+     - 1.415 fast -40
+   * - threshold_share3
+     - -10.97 fast -40
+     - 12 slow 85
+     - 4.431 slow 85
+     - -4.972 slow -40
+     - 5.264 fast 27
+     - 1.415 fast -40
+
+Every attempt met the lv MOS window (1.494 V at most) and the stability
+row (mu 1.005 at least, at the fast corner and -40 C). threshold_plates
+through threshold_rdeg10 were sized before RL was found again with the
+sink's own current (section Headroom as each device's own VCE), so sizing
+them now gives other values than the table's, and threshold_lighter needed
+a start for Q1's emitter in the sizing's y-parameter run at 85 C, without
+which ngspice found no operating point.
+
+- threshold_plates, sink_threshold sized with the plates: S11 capped Q1 at
+  1.0 mA, and IIP3 (-8.02 dBm), the noise figure (4.67 dB) and Q1's VCE at
+  the fast corner and -40 C (1.68 V) missed.
+- threshold_bypass, CDEG 0.5 pF and CIN 14 pF: Q1 back at 1.4 mA, IIP3
+  0.007 dB and the noise figure 0.12 dB short.
+- threshold_share, 0.4 of Q1's current from the threshold core: IIP3 met by
+  0.29 dB, the noise figure missed by 0.21 dB. Q1's law then reads 0.842
+  at slow and -40 C against 0.932 at fast and -40 C, where the PTAT core
+  alone gives 0.706 against 0.861.
+- threshold_rdeg12 and threshold_rdeg10, less Rdeg: the noise figure stayed
+  above its row and IIP3 fell below it, and 10 ohm took Q1's VCE to 1.54 V
+  at the fast corner and -40 C.
+- threshold_noise, Q2 at Nx = 8, RE at 800 ohm and 0.3 dB of S11 margin:
+  the noise figure met by 0.06 dB, IIP3 0.35 dB short at slow and 85 C.
+- threshold_drive, light and lighter, Rc2 at 220, 140 and 100 ohm: IIP3
+  at slow and 85 C read -6.16, -5.03 and -5.08 dBm, so 140 ohm is near the
+  best drive of the larger sink.
+- threshold_knee and threshold_knee2, 0.53 and 0.51 V for the sink's
+  devices: IIP3 at slow and 85 C rose from -5.03 to -4.52 and -4.74 dBm,
+  and the noise figure came within 0.004 and 0.036 dB of its row.
+- threshold_share3, 0.3 of Q1's current from the threshold core: the noise
+  figure met by 0.07 dB, IIP3 by 0.03 dB at slow and -40 C.
+
+Noise of the follower
+---------------------
+
+With the match re-centred on the plates, threshold_bypass and
+threshold_share missed the noise figure by 0.12 and 0.21 dB at the slow
+corner and 85 C, where the model read 0.2 to 0.3 dB less. A noise run of
+threshold_bypass at that point, 6 GHz, with ngspice's contribution of each
+device (``noise`` with each device's output noise over the source's) gave
+the excess noise factor as RL 0.42, each of Q1's two devices 0.36, Rdeg
+0.34, Q2 0.18, RE 0.15 and R2E 0.05. The model held Q1, RL, Rdeg and RE
+within a few percent but gave the follower 0.04, because it carried only
+the sink's resistors and Q2's shot noise at the output. Q2's base and
+emitter resistance, its base shot noise into Q1's collector node and R2E
+stand in series with the follower's input. The model now carries them as
+its term follower_input. Q2's base shot noise there is taken from its
+forward base current g_pi VT, because the device data come from a bias with
+1.3 V across Q2's collector-base junction, where avalanche current makes
+the net base current small or, at Nx = 8, negative. With it the model gives
+Q2 and R2E 0.12 of the excess noise factor of threshold_bypass at tt, 27 C
+and 6 GHz against ngspice's 0.13, and reads the noise figure 3.74 dB
+against ngspice's 3.81 dB there. The attempts of the tables above were
+sized before the term took this form, which changes the sizing's printed noise
+figure and nothing that it writes.
+
+threshold_noise takes this noise down where it costs no row: Q2 at
+Nx = 8 halves its base and emitter resistance, RE at 800 ohm spends the
+VCE that Q1 had to spare at the slow corner and 85 C (0.81 V against its
+0.55 V) and takes RE's share down by a fifth, and 0.3 dB of S11 margin with
+the plates instead of 0.5 dB gives Q1 more current. The noise figure came
+down by 0.20 dB to 4.44 dB, and IIP3 moved from -5.27 to -5.35 dBm.
+
+Pull-down drive with the larger sink
+------------------------------------
+
+The sink now carries 3.5 mA instead of 2.3 mA, so its transconductance has
+grown and the same Rc2 drives it harder. threshold_drive (Rc2 220 ohm) lost
+0.8 dB of IIP3 at the slow corner and 85 C against threshold_noise
+(180 ohm), and threshold_light (140 ohm) gained 0.33 dB, as the plan's
+Linearity section expects of an over-driven sink.
+
 Chosen point
 ------------
 
-sink_supply is the committed point (cells/lna.toml, ``make sizing``
-writes it). Every binding row but IIP3 is met on the schematic at every
-corner and temperature, and IIP3 misses by 1.23 dB at the slow corner and
--40 C. We chose it over sink_headroom, which misses IIP3 by 0.33 dB less,
-because a row that is met must keep its margin over mismatch, and IIP3
-misses in both. Its figures with mismatch, from the whole signoff run, are in the LNA
-notes, section Results.
+threshold_knee2 is the committed point (cells/lna.toml, ``make sizing``
+writes it). Every binding row is met on the schematic at every corner,
+temperature and mismatch sample that the locked table names, IIP3 included,
+and the sizing's S11 with the plate capacitance is -10.35 dB at worst (fast,
+-40 C). The table gives the worst figure of each row from the whole signoff
+run of the committed netlist (``signoff run signoff/lna.toml -j 7`` on
+2026-12-24, the LNA notes, section Results), the supply over 300 samples from
+``make mc`` on the same netlist, and S11 with the plates from ``make sizing``.
 
 .. list-table:: Margins of the committed point on the schematic
    :header-rows: 1
@@ -500,40 +1023,57 @@ notes, section Results.
      - where
      - margin
    * - S11
-     - -10.87 dB
+     - -10.98 dB
      - fast, -40 C
-     - 0.87 dB
+     - 0.98 dB
+   * - S11 with the plate capacitance
+     - -10.35 dB
+     - fast, -40 C (sizing's own deck)
+     - 0.35 dB
    * - S21
-     - 13.02 dB
+     - 11.98 dB
      - slow, 85 C
-     - 3.02 dB
+     - 1.98 dB
    * - NF
-     - 4.38 dB
+     - 4.464 dB
      - slow, 85 C
-     - 0.12 dB
+     - 0.036 dB
    * - IIP3
-     - -6.23 dBm
-     - slow, -40 C
-     - missed by 1.23 dB
+     - -4.82 dBm
+     - slow, -40 C, reltol 1e-5
+     - 0.18 dB
    * - supply
-     - 5.84 mA
-     - fast, 85 C, worst of 300 samples
-     - 0.16 mA
+     - 5.55 mA
+     - fast, 27 C, worst of 300 samples
+     - 0.45 mA
    * - VCE
      - 1.415 V
-     - fast, -40 C
+     - fast, -40 C (QB)
      - 0.085 V
 
-The noise figure's margin is the thinnest, and it is what the last
-0.14 dB of IIP3 of sink_headroom2 would cost. S21 has gain to spare, but the
-attempts that spent it through a lower RL paid in noise figure, not in
-gain.
+Against sink_supply, IIP3 rose by 1.41 dB and the supply spread over 300
+samples at the fast corner and 85 C fell from a sigma of 0.19 mA to
+0.08 mA (worst 5.54 mA there, against 5.84 mA). The noise figure paid for
+it, and so did S21, which lost about 1 dB between threshold_rdeg12 and
+threshold_noise, which changed Q2's size, RE and the S11 margin together. We chose
+threshold_knee2 over threshold_share3, which has 0.03 dB more noise-figure
+margin but only 0.03 dB of IIP3 margin, and over threshold_knee, whose noise
+figure sits 0.004 dB from its row.
 
-IIP3 out of reach
------------------
+The aims of 0.5 dB of margin on IIP3, the noise figure and S11 with the
+plates are not reached. Each attempt that bought one of them in the table
+above paid for it in another, and the noise figure, 0.036 dB inside its row
+on the schematic, carries none of the plate capacitance, which the model
+puts at about 0.15 dB at the slow corner and 85 C (sink_threshold, model
+with and without the plates). The extracted layout will therefore most
+likely miss the noise figure unless the layout or the sizing finds it
+more.
 
-The IIP3 row stays in the pending list with its best figure. The attempts
-that bound it, one line each:
+IIP3 with the delta-VBE cores
+-----------------------------
+
+Up to sink_supply the IIP3 row stayed out of reach with delta-VBE cores.
+The attempts that bound it, one line each:
 
 - ptat_reference, one PTAT core for every current (sizing/ptat_reference.toml):
   -8.67 dBm at slow, -40 C.
@@ -548,12 +1088,13 @@ that bound it, one line each:
   and 0.1 V more headroom (sizing/sink_headroom.toml): -5.90 dBm at slow,
   -40 C, with one mismatch sample of 300 above the supply row.
 - sink_supply, that with 0.8 mA of supply margin (sizing/sink_supply.toml),
-  the committed point: -6.23 dBm at slow, -40 C, every other row met.
+  the point committed before the threshold core: -6.23 dBm at slow, -40 C,
+  every other row met.
 - sink_headroom2 and sink_gain, less RL (sizing/sink_headroom2.toml,
   sizing/sink_gain.toml): -5.76 and -6.00 dBm at slow, -40 C, with the
   noise figure within 0.05 and 0.021 dB of its row.
 
-What bounds it:
+What bounded it with those cores:
 
 - At the slow corner and -40 C, Q1's current is fixed by S11 at the fast
   corner and -40 C and by the resistor corner's spread, under any law.
