@@ -166,33 +166,33 @@ output back into the input. benches/ground_lead.py runs the sp bench with an
 inductance and 0.1 ohm between the cell's VSS pin and ground and finds the
 largest inductance that keeps mu at 1 or more from 0.1 to 20 GHz.
 
-.. list-table:: ``.venv/bin/python benches/ground_lead.py`` on the committed netlist
+.. list-table:: ``.venv/bin/python benches/ground_lead.py`` on the committed netlist (threshold_knee2, reltol 1e-5)
    :header-rows: 1
 
    * - corner
      - mu_min with 1 nH
      - largest inductance with mu >= 1
    * - fast, -40 C
-     - -0.38
-     - 55 pH
-   * - fast, 85 C
-     - -0.37
+     - -0.39
      - 70 pH
+   * - fast, 85 C
+     - -0.32
+     - 98 pH
    * - tt, 27 C
      - -0.29
-     - 90 pH
+     - 109 pH
    * - slow, -40 C
-     - -0.22
-     - 113 pH
+     - -0.28
+     - 121 pH
    * - slow, 85 C
-     - -0.19
-     - 148 pH
+     - -0.17
+     - 168 pH
 
-The ground of the LNA must therefore stay below 55 pH, which several
-down-bonds or bumps in parallel can give and a single bond wire cannot. The
-bisection stops at 1 nH / 2^8, about 4 pH. Without a lead mu is at least
-1.0063 (fast, -40 C, at 0.1 GHz), where both coupling capacitors make the
-ports nearly reflective.
+The ground of the LNA must therefore stay below 70 pH (55 pH at the earlier
+point sink_supply), which several down-bonds or bumps in parallel can give
+and a single bond wire cannot. The bisection stops at 1 nH / 2^8, about
+4 pH. Without a lead mu is at least 1.0059 (fast, -40 C), where both
+coupling capacitors make the ports nearly reflective.
 
 Sizing
 ------
