@@ -130,15 +130,21 @@ def delta_vbe_core(core, tag=""):
         lines += [resistor(f"RP{t}", f"pe{t}", "VSS", core["rp_ohm"], 2)]
     lines += [pmos(f"MP2{t}", f"d2{t}", 1, core, f"pg{t}"), resistor(f"RD2{t}", f"d2{t}", f"ca{t}", core["rd2_ohm"], 1),
               f"XQA{t} ca{t} ca{t} VSS VSS {NPN.format(nx=2)}"]
-    # Start-up: RU pulls QS's base up until the core's current shows on the sense resistors RS1 and RS2, where
-    # MNK turns QS off again. QS draws the mirror line down into the core's diode while the core is off.
-    lines += [f"* start-up {tag}".rstrip(), pmos(f"MP3{t}", f"sd{t}", 0.25, core, f"pg{t}"),
-              resistor(f"RS1{t}", f"sd{t}", f"st{t}", core["rs1_ohm"], 0.5),
-              resistor(f"RS2{t}", f"st{t}", "VSS", core["rs2_ohm"], 0.5),
-              resistor(f"RU{t}", "VDD", f"su{t}", core["ru_ohm"], 0.5),
-              f"XMNK{t} su{t} st{t} VSS VSS sg13_lv_nmos w=4u l=1u ng=1",
-              f"XQS{t} pg{t} su{t} ca{t} VSS {NPN.format(nx=1)}"]
+    # QS draws the mirror line down into the core's diode while the core is off
+    lines += start_up(core, tag, f"pg{t}", f"ca{t}")
     return lines
+
+
+def start_up(core, tag, collector, emitter):
+    """A core's start-up. RU pulls QS's base up until the core's current shows on the sense resistors RS1 and
+    RS2, where MNK turns QS off again; QS's collector and emitter are the core's own nodes."""
+    t = tag
+    return [f"* start-up {tag}".rstrip(), pmos(f"MP3{t}", f"sd{t}", 0.25, core, f"pg{t}"),
+            resistor(f"RS1{t}", f"sd{t}", f"st{t}", core["rs1_ohm"], 0.5),
+            resistor(f"RS2{t}", f"st{t}", "VSS", core["rs2_ohm"], 0.5),
+            resistor(f"RU{t}", "VDD", f"su{t}", core["ru_ohm"], 0.5),
+            f"XMNK{t} su{t} st{t} VSS VSS sg13_lv_nmos w=4u l=1u ng=1",
+            f"XQS{t} {collector} su{t} {emitter} VSS {NPN.format(nx=1)}"]
 
 
 def threshold_core(core, tag=""):
@@ -156,15 +162,9 @@ def threshold_core(core, tag=""):
              f"XMN{t} nb{t} pe{t} VSS VSS sg13_lv_nmos w={core['nmos_w_um']:g}u l={core['nmos_l_um']:g}u ng=1",
              pmos(f"MP2{t}", f"d2{t}", 1, core, f"pg{t}"),
              resistor(f"RD2{t}", f"d2{t}", f"nb{t}", core["rd2_ohm"], 1)]
-    # Start-up as in the delta-VBE core, with QS beside QF, so that it draws the mirror's current through RD1 into
-    # RP's top. Its collector on RD1's lower end keeps its VCE to QF's, where the mirror line itself would give it
-    # 1.58 V at the fast corner and 85 C.
-    lines += [f"* start-up {tag}".rstrip(), pmos(f"MP3{t}", f"sd{t}", 0.25, core, f"pg{t}"),
-              resistor(f"RS1{t}", f"sd{t}", f"st{t}", core["rs1_ohm"], 0.5),
-              resistor(f"RS2{t}", f"st{t}", "VSS", core["rs2_ohm"], 0.5),
-              resistor(f"RU{t}", "VDD", f"su{t}", core["ru_ohm"], 0.5),
-              f"XMNK{t} su{t} st{t} VSS VSS sg13_lv_nmos w=4u l=1u ng=1",
-              f"XQS{t} cf{t} su{t} pe{t} VSS {NPN.format(nx=1)}"]
+    # QS sits beside QF and draws the mirror's current through RD1 into RP's top. Its collector on RD1's lower
+    # end keeps its VCE to QF's, where the mirror line itself would give it 1.58 V at the fast corner and 85 C.
+    lines += start_up(core, tag, f"cf{t}", f"pe{t}")
     return lines
 
 

@@ -254,11 +254,8 @@ def test_sink_core_is_optional_and_checked():
     assert params.lna(table)["core"]["rp_rsil_ohm"] == 0
 
 
-def test_netlist_with_a_sink_core_names_every_device_once():
-    table = params.load(params.LNA_PARAMS)
-    table["sink_core"] = {"i_ua": 26.6, "rp_ohm": 250.0, "rp_rsil_ohm": 2250.0}
-    table["q1"].pop("threshold_share", None)
-    table["core"]["rp_rsil_ohm"] = 1250.0
+def lna_body(table):
+    """The lna subcircuit's lines written from a parameter table, every device named once."""
     sys.path.insert(0, str(ROOT / "cells"))
     import write_netlists
 
@@ -267,6 +264,15 @@ def test_netlist_with_a_sink_core_names_every_device_once():
     body = text.split(".subckt lna RFIN RFOUT VDD VSS", 1)[1].split(".ends lna", 1)[0]
     names = [line.split()[0] for line in body.splitlines() if line.startswith("X")]
     assert len(names) == len(set(names))
+    return body
+
+
+def test_netlist_with_a_sink_core_names_every_device_once():
+    table = params.load(params.LNA_PARAMS)
+    table["sink_core"] = {"i_ua": 26.6, "rp_ohm": 250.0, "rp_rsil_ohm": 2250.0}
+    table["q1"].pop("threshold_share", None)
+    table["core"]["rp_rsil_ohm"] = 1250.0
+    body = lna_body(table)
     # the sink's mirror on the sink core's line, Q1's replica on the first core's, and each core's RP in two parts
     assert re.search(r"^XMPS sr pgS VDD VDD sg13_lv_pmos", body, re.M)
     assert re.search(r"^XMPR rb pg VDD VDD sg13_lv_pmos", body, re.M)
@@ -379,14 +385,7 @@ def test_netlist_with_a_threshold_core_and_a_share_of_q1():
     table = params.load(params.LNA_PARAMS)
     table["sink_core"] = dict(THRESHOLD_SINK)
     table["q1"]["threshold_share"] = 0.25
-    sys.path.insert(0, str(ROOT / "cells"))
-    import write_netlists
-
-    primitives = params.load(params.PARAMS)
-    text = write_netlists.lna(params.lna(table), params.hbt_array(primitives), params.hbt_mirror(primitives))
-    body = text.split(".subckt lna RFIN RFOUT VDD VSS", 1)[1].split(".ends lna", 1)[0]
-    names = [line.split()[0] for line in body.splitlines() if line.startswith("X")]
-    assert len(names) == len(set(names))
+    body = lna_body(table)
     assert re.search(r"^XMNS nbS peS VSS VSS sg13_lv_nmos w=4u l=1u", body, re.M)
     assert re.search(r"^XQFS cfS nbS peS VSS npn13G2", body, re.M)
     assert re.search(r"^XQSS cfS suS peS VSS npn13G2", body, re.M)
@@ -404,7 +403,7 @@ def test_netlist_with_a_threshold_core_and_a_share_of_q1():
     # a share of Q1 needs a threshold core to take it from
     table["sink_core"] = {"i_ua": 26.6, "rp_ohm": 250.0, "rp_rsil_ohm": 2250.0}
     with pytest.raises(params.ParamError, match="threshold_share needs"):
-        write_netlists.lna(params.lna(table), params.hbt_array(primitives), params.hbt_mirror(primitives))
+        lna_body(table)
 
 
 @pytest.mark.parametrize("change, words", [
