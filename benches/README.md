@@ -11,7 +11,7 @@ ngspice decks with a title line and their scripts, one bench of the plan at a ti
 | dc | dc.sp (deck bench of signoff), written by write_dc.py from cells/lna.spice | dc.idd_ma (drawn from VDD), dc.vce_max_v (largest VCE of every npn13G2), dc.mos_vmax_v (largest voltage between any two of d, g, s and body of every sg13_lv device) |
 | sp | sp.sp (deck bench of signoff) with sp_figures.py as its post script | sp.s11_max_db, sp.s21_min_db, sp.s12_max_db, sp.s22_max_db (worst point from 1 to 6 GHz), sp.mu_min (least Edwards-Sinsky mu from 0.1 to 20 GHz) |
 | noise | noise.sp (deck bench of signoff) | noise.nf_max_db (worst point from 1 to 6 GHz, from a 50 ohm source at 290 K) |
-| ip3 | ip3.sp (deck bench of signoff) with ip3_figures.py as its post script | ip3.iip3_min_dbm (least IIP3 of the tone pairs 1.0, 3.5 and 6.0 GHz, 10 MHz apart, from the lower of two levels, with the IM3 slope between them checked) |
+| ip3 | ip3.sp (deck bench of signoff) with ip3_figures.py as its post script | ip3.iip3_min_dbm (least IIP3 of the tone pairs 1.0, 3.5 and 6.0 GHz, 10 MHz apart, from the lower of two levels, with the IM3 slope between them checked); every LNA simulation runs at reltol 1e-5 (signoff/lna.toml, [spice]), and tests/test_ip3_deck.py holds the deck to a cubic of known IIP3 there |
 | startup | startup.sp (deck bench of signoff), written by write_startup.py from cells/lna.spice | startup.settle_error_pct (largest deviation of a branch current 20 us after a 10 ns and a 100 us VDD ramp from its op value), startup.mos_vmax_v (largest voltage between two terminals of every sg13_lv device over both ramps) |
 | lead, lead_noise, lead_ip3 | lead.sp, lead_noise.sp, lead_ip3.sp (deck benches of signoff), written by write_lead.py from sp.sp, noise.sp and ip3.sp with 1 nH and 0.1 ohm on the VDD pin; post scripts as the plain benches | lead.s11_max_db, lead.s21_min_db, lead.mu_min, lead_noise.nf_max_db, lead_ip3.iip3_min_dbm |
 | p1db | p1db.sp (deck bench of signoff) with p1db_figures.py as its post script | p1db.ip1db_min_dbm (least input 1 dB compression point of 1.0, 3.5 and 6.0 GHz) |
