@@ -6,7 +6,7 @@ PARAMS ?= cells/primitives.toml
 CELLS := hbt_array guard_ring rppd_pair hbt_mirror cmim_array shielded_strip
 
 .PHONY: all build tech sizing netlists benches layouts derivation checks check-ring check-strip straps signoff strip-z0 plates plates-check noisepar-report test
-.PHONY: update update-lna clean ground-lead attempt mc
+.PHONY: update update-lna update-primitives clean ground-lead attempt mc
 
 all: build checks signoff
 
@@ -164,6 +164,11 @@ update: tech sizing derivation
 	$(PYTHON) benches/write_dc.py --netlist cells/lna.spice --out benches/dc.sp
 	$(PYTHON) benches/write_startup.py --netlist cells/lna.spice --out benches/startup.sp
 	$(PYTHON) benches/write_lead.py --out benches
+
+# the primitives' schematics alone, for a fault that patches a primitive and must not size the LNA again
+update-primitives: $(VENV)/installed
+	$(PYTHON) cells/write_netlists.py --params $(PARAMS) --out $(BUILD)/cells
+	cp $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS) mirror_params strip_params)) cells/
 
 # the LNA's netlist and the benches written from it, from the committed cells/lna.toml without sizing; the
 # faults that patch the netlist writer rebuild with it
