@@ -970,7 +970,9 @@ With the match re-centred on the plates, threshold_bypass and
 threshold_share missed the noise figure by 0.12 and 0.21 dB at the slow
 corner and 85 C, where the model read 0.2 to 0.3 dB less. A noise run of
 threshold_bypass at that point, 6 GHz, with ngspice's contribution of each
-device (``noise`` with each device's output noise over the source's) gave
+device (a deck of its own with ``noise`` and each device's output noise over
+the source's, run on build/attempts/threshold_bypass/lna.spice and not kept)
+gave
 the excess noise factor as RL 0.42, each of Q1's two devices 0.36, Rdeg
 0.34, Q2 0.18, RE 0.15 and R2E 0.05. The model held Q1, RL, Rdeg and RE
 within a few percent but gave the follower 0.04, because it carried only
@@ -983,7 +985,7 @@ forward base current g_pi VT, because the device data come from a bias with
 the net base current small or, at Nx = 8, negative. With it the model gives
 Q2 and R2E 0.12 of the excess noise factor of threshold_bypass at tt, 27 C
 and 6 GHz against ngspice's 0.13, and reads the noise figure 3.74 dB
-against ngspice's 3.81 dB there. The attempts of the tables above were
+against 3.81 dB from the same deck at tt and 27 C. The attempts of the tables above were
 sized before the term took this form, which changes the sizing's printed noise
 figure and nothing that it writes.
 

@@ -156,12 +156,18 @@ def test_garbled_attempt_fails(tmp_path):
         solve.attempt(path)
 
 
-def test_attempt_without_a_choice_fails(tmp_path):
-    text = (ROOT / "sizing" / "ptat_reference.toml").read_text().replace("rdeg_ohm = 14.0\n", "")
+def changed_attempt(tmp_path, name, old, new):
+    """A copy of sizing/NAME.toml with its first old text replaced by new."""
+    text = (ROOT / "sizing" / f"{name}.toml").read_text()
+    assert old in text
     path = tmp_path / "attempt.toml"
-    path.write_text(text)
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_attempt_without_a_choice_fails(tmp_path):
     with pytest.raises(solve.SizingError, match="rdeg_ohm"):
-        solve.attempt(path)
+        solve.attempt(changed_attempt(tmp_path, "ptat_reference", "rdeg_ohm = 14.0\n", ""))
 
 
 @pytest.mark.parametrize("section, name, value", [
@@ -415,20 +421,13 @@ def test_netlist_with_a_threshold_core_and_a_share_of_q1():
     (("[attempt]\n", "[attempt]\nplates = 1\n"), "plates must be"),
 ])
 def test_threshold_attempt_with_a_bad_choice_fails(tmp_path, change, words):
-    text = (ROOT / "sizing" / "sink_threshold.toml").read_text()
-    assert change[0] in text
-    path = tmp_path / "attempt.toml"
-    path.write_text(text.replace(change[0], change[1], 1))
     with pytest.raises(solve.SizingError, match=words):
-        solve.attempt(path)
+        solve.attempt(changed_attempt(tmp_path, "sink_threshold", *change))
 
 
 def test_share_of_q1_without_a_threshold_core_fails(tmp_path):
-    text = (ROOT / "sizing" / "sink_supply.toml").read_text().replace("[q1]\n", "[q1]\nthreshold_share = 0.5\n")
-    path = tmp_path / "attempt.toml"
-    path.write_text(text)
     with pytest.raises(solve.SizingError, match="threshold_share needs"):
-        solve.attempt(path)
+        solve.attempt(changed_attempt(tmp_path, "sink_supply", "[q1]\n", "[q1]\nthreshold_share = 0.5\n"))
 
 
 # PLATE CAPACITANCE IN THE MODEL
