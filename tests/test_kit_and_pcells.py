@@ -104,3 +104,23 @@ def test_pcell_failure_stops_the_build(tmp_path):
     assert "failed to generate" in result.stderr
     assert not (build / "gds" / "hbt_array.gds").exists()
     assert not (build / "gds" / "guard_ring.gds").exists()
+
+
+def test_each_klayout_run_gets_its_own_temporary_folder(tmp_path, monkeypatch):
+    # The kit's PCell library writes and removes a file of fixed name in the temporary folder, so parallel runs that
+    # share one folder remove each other's file. Two runs must see two different folders, both existing while they run.
+    seen = []
+
+    def fake_run(command, env, **kwargs):
+        folder = env["TMPDIR"]
+        seen.append((folder, os.path.isdir(folder)))
+        raise FileNotFoundError("klayout")
+
+    monkeypatch.setattr(pcell.subprocess, "run", fake_run)
+    for _ in range(2):
+        with pytest.raises(pcell.PCellError):
+            pcell.generate("npn13G2", {"Nx": 1}, "cell", tmp_path)
+    (first, first_existed), (second, second_existed) = seen
+    assert first_existed and second_existed
+    assert first != second
+    assert not os.path.exists(first) and not os.path.exists(second)

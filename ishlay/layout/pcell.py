@@ -1,6 +1,7 @@
 import json
 import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -25,7 +26,11 @@ def generate(pcell, params, cell, out_dir, lib="SG13_dev", timeout=120):
     gds, meta = out_dir / f"{cell}.gds", out_dir / f"{cell}.json"
     for stale in (gds, meta):
         stale.unlink(missing_ok=True)
-    env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()))
+    # The kit's PCell library writes a preprocessed module to the temporary folder under a fixed name and removes it
+    # after the import, so two klayout runs at once (the fault builds run in parallel) can remove each other's file.
+    # Each run gets its own temporary folder.
+    scratch = tempfile.TemporaryDirectory(prefix="pcell_gen_")
+    env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=scratch.name)
     command = ["klayout", "-zz", "-rd", f"technology={kit.technology()}", "-rd", f"lib={lib}",
                "-rd", f"pcell={pcell}", "-rd", f"params={json.dumps({k: str(v) for k, v in params.items()})}",
                "-rd", f"cell={cell}", "-rd", f"out={gds}", "-rd", f"meta={meta}", "-r", str(GENERATOR)]
@@ -35,6 +40,8 @@ def generate(pcell, params, cell, out_dir, lib="SG13_dev", timeout=120):
         raise PCellError(f"klayout not found: {err}") from err
     except subprocess.TimeoutExpired as err:
         raise PCellError(f"klayout did not finish {pcell} within {timeout} s") from err
+    finally:
+        scratch.cleanup()
     errors = [line for line in (run.stdout + run.stderr).splitlines() if "ERROR" in line or "Traceback" in line]
     if run.returncode != 0 or errors or not gds.is_file() or not meta.is_file():
         detail = "\n".join(errors[:8]) or run.stderr.strip()[-2000:]
