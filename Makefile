@@ -26,7 +26,7 @@ tech: $(VENV)/installed
 # SIZING
 # The LNA's parameters follow from the attempt's choices, the specification and the kit's device data. The
 # committed cells/lna.toml is compared with this one by signoff's rebuilt check.
-ATTEMPT ?= sizing/threshold_knee2.toml
+ATTEMPT ?= sizing/power_up.toml
 
 sizing: $(VENV)/installed
 	mkdir -p $(BUILD)/cells
@@ -37,7 +37,8 @@ netlists: $(VENV)/installed
 	$(PYTHON) cells/write_netlists.py --params $(PARAMS) --out $(BUILD)/cells
 
 # BENCHES
-# The dc and startup benches probe every device of the committed LNA netlist; signoff compares them with these.
+# The dc, startup and latch benches probe every device of the committed LNA netlist; signoff compares them with
+# these. write_startup.py writes the latch deck beside the startup deck.
 benches: $(VENV)/installed
 	mkdir -p $(BUILD)/benches
 	$(PYTHON) benches/write_dc.py --netlist cells/lna.spice --out $(BUILD)/benches/dc.sp
@@ -112,24 +113,30 @@ plates-check: $(VENV)/installed
 	  --out cells/cmim_plates.toml --check
 
 # One sizing attempt judged on its own netlist at every corner and temperature without mismatch, written to
-# build/attempts/NAME with the worst figure of every row in summary.txt (doc/lna_sizing.rst). signoff sim exits
+# build/attempts/NAME with the worst figure of every row in summary.txt (doc/lna_sizing.rst). BENCHES names the
+# benches run; the start-up attempts ran BENCHES="startup latch" (LNA notes, section Start-up). signoff sim exits
 # non-zero on a missed row, so its status is not read; a run that gives no figure shows as "not measured". It
 # takes about ten minutes on two cores, most of it in the ip3 bench; JOBS sets the cores of each signoff sim.
 NAME = $(basename $(notdir $(ATTEMPT)))
 JOBS ?= 2
+BENCHES ?= dc sp noise ip3
 
 attempt: $(VENV)/installed
 	mkdir -p $(BUILD)/attempts/$(NAME)
 	$(PYTHON) -m ishlay.sizing $(ATTEMPT) --out $(BUILD)/attempts/$(NAME)/lna.toml > $(BUILD)/attempts/$(NAME)/sizing.txt
 	$(PYTHON) cells/write_netlists.py --lna $(BUILD)/attempts/$(NAME)/lna.toml --out $(BUILD)/attempts/$(NAME)
 	$(PYTHON) benches/write_dc.py --netlist $(BUILD)/attempts/$(NAME)/lna.spice --out $(BUILD)/attempts/$(NAME)/dc.sp
-	for bench in dc sp noise ip3; do for corner in tt slow fast; do \
+	$(PYTHON) benches/write_startup.py --netlist $(BUILD)/attempts/$(NAME)/lna.spice \
+	  --out $(BUILD)/attempts/$(NAME)/startup.sp
+	for bench in $(BENCHES); do for corner in tt slow fast; do \
 	  signoff sim signoff/lna.toml $$bench -j $(JOBS) --corner $$corner --samples 0 -D cells=$(BUILD)/attempts/$(NAME) \
-	    -D dc=$(BUILD)/attempts/$(NAME)/dc.sp \
+	    -D dc=$(BUILD)/attempts/$(NAME)/dc.sp -D startup=$(BUILD)/attempts/$(NAME)/startup.sp \
+	    -D latch=$(BUILD)/attempts/$(NAME)/latch.sp \
 	    --out $(BUILD)/attempts/$(NAME)/sim-$$bench-$$corner > $(BUILD)/attempts/$(NAME)/sim-$$bench-$$corner.log \
 	    || true; \
 	done; done
-	$(PYTHON) benches/attempt_summary.py $(BUILD)/attempts/$(NAME)/sim-*/ | tee $(BUILD)/attempts/$(NAME)/summary.txt
+	$(PYTHON) benches/attempt_summary.py $(if $(filter startup,$(BENCHES)),--devices) $(BUILD)/attempts/$(NAME)/sim-*/ \
+	  | tee $(BUILD)/attempts/$(NAME)/summary.txt
 
 # The Monte Carlo of every row with samples over MC_SAMPLES fixed seeds, outside CI, with its table of yield and
 # worst sample written into doc/lna.rst. A missed sample makes signoff sim exit non-zero, so its status is not read;

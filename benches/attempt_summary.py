@@ -8,20 +8,24 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
+OWN = ROOT / "signoff" / "lna.toml"  # the project's own rows, such as latch
 
 
 class SummaryError(RuntimeError):
     pass
 
 
-def rows(path=LIMITS):
-    """{row: (figure, 'min' or 'max', bound)} of the binding rows of the specification table."""
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as err:
-        raise SummaryError(f"{path}: not readable: {err}") from None
+def rows(path=LIMITS, own=OWN):
+    """{row: (figure, 'min' or 'max', bound)} of the binding rows of the specification table and of the project's
+    own rows in signoff/lna.toml."""
+    entries = []
+    for source in (path, own):
+        try:
+            entries += tomllib.loads(Path(source).read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as err:
+            raise SummaryError(f"{source}: not readable: {err}") from None
     found = {}
-    for row in table.get("spec", []):
+    for row in entries:
         if row.get("stretch"):
             continue
         bound = "min" if "min" in row else "max"
@@ -66,12 +70,47 @@ def worst(folders, limits):
     return found
 
 
+# START-UP DEVICES
+DEVICE = re.compile(r"^ramp (\S+) mos (\S+) vmax (\S+)$")
+
+
+def device_worst(folders):
+    """{device: (largest voltage between two of its terminals during the ramps, point, ramp)} over the startup
+    runs of signoff sim folders, from the bench's 'ramp R mos NAME vmax V' lines. Folders of other benches are
+    passed over; no startup run in any folder, a run without such lines or a value that is not a finite number
+    fails."""
+    found = {}
+    logs = [log for folder in folders for log in sorted((Path(folder) / "spec" / "startup").glob("*/run.log"))]
+    if not logs:
+        raise SummaryError(f"no startup run in {', '.join(str(folder) for folder in folders)}")
+    for log in logs:
+        point = log.parent.name
+        lines = [line.strip() for line in log.read_text().splitlines() if " mos " in line and line.startswith("ramp ")]
+        if not lines:
+            raise SummaryError(f"{log}: no lv MOS voltage")
+        for line in lines:
+            match = DEVICE.match(line)
+            try:
+                value = float(match[3]) if match else math.nan
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise SummaryError(f"{log}: unreadable line {line!r}")
+            name = match[2].split(".")[-1]
+            if name not in found or value > found[name][0]:
+                found[name] = (value, point, match[1])
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Worst figure of every binding row over signoff sim runs.")
     parser.add_argument("folders", nargs="+", help="--out folders of signoff sim")
     parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--devices", action="store_true",
+                        help="also the largest voltage of every lv MOS during the startup bench's ramps")
     args = parser.parse_args(argv)
     try:
+        devices = device_worst(args.folders) if args.devices else {}
         limits = rows(args.limits)
         found = worst(args.folders, limits)
     except SummaryError as err:
@@ -85,6 +124,8 @@ def main(argv=None):
         margin = value - limit if bound == "min" else limit - value
         verdict = "met" if margin >= 0 else "missed"
         print(f"{name}: {value:.4g} at {where}, {verdict} by {abs(margin):.3g} against {bound} {limit:g}")
+    for name, (value, point, ramp) in sorted(devices.items(), key=lambda item: -item[1][0]):
+        print(f"startup device {name}: {value:.3f} V at {point}, ramp {ramp} s")
     return 0
 
 

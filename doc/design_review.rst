@@ -547,12 +547,14 @@ Release 2 step named under "Covered by" is done.
      - One function computes every device size for both views, the patch is
        planted there, and the fault's build remakes the netlist, the benches
        and the GDS.
-     - Today the faults mirror_half_s11, mirror_half_s21 and mirror_half_vce
-       of signoff/lna.toml plant tests/faults/mirror_half.patch in the
-       netlist writer and rebuild only the netlist and the benches
-       (``make update-lna``). Release 2, step 5: one sizing function for
-       both views. Release 2, step 8: the layout faults, among them the
-       mirror fault rebuilt with its GDS.
+     - Release 2, step 5 built the one sizing function (blocks in
+       ishlay/lna_devices.py): the netlist writer types its blocks out, a
+       test holds the committed netlist's sizes against it, and the faults
+       mirror_half_s11, mirror_half_s21 and mirror_half_vce now plant
+       tests/faults/mirror_half.patch there and rebuild the netlist and the
+       benches (``make update-lna``). No layout generator calls it yet.
+       Release 2, step 8: the layout faults, among them the mirror fault
+       rebuilt with its GDS.
      - open for the layout. On the schematic the vce entry catches the
        patch (finding 5 under Findings above).
    * - 4

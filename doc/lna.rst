@@ -5,8 +5,10 @@ The LNA is a common-base input stage Q1 with an emitter follower Q2 whose
 sink is an active pull-down. The sink is biased from a core whose current is
 an lv NMOS's Vgs over rppd, which holds its value over the process corners,
 and Q1 from a PTAT core with 0.4 of its current from that threshold core,
-each core with a MOS start-up. It covers 1 to 6 GHz from 2.5 V. This note describes the schematic
-(cells/lna.spice), which ishlay/sizing sizes and cells/write_netlists.py
+each core with a MOS start-up and a power-up network that keeps every lv
+device inside its window while VDD rises. It covers 1 to 6 GHz from 2.5 V.
+This note describes the schematic (cells/lna.spice), which ishlay/sizing
+sizes, ishlay/lna_devices.py turns into devices and cells/write_netlists.py
 writes. The sizing study that chose its values is in the LNA sizing notes. Its layout does not exist yet, so signoff
 judges it on the schematic and every row stays pending until the layout is
 extracted.
@@ -42,6 +44,68 @@ its BASE port). The netlist holds no ideal element and no m=, so a capacitor
 is written as equal cap_cmim units of at most 29 um a side, the cmim_array's
 unit.
 
+Blocks
+------
+
+The schematic is hierarchical, with the blocks that the layout will draw.
+One function, ``blocks`` in ishlay/lna_devices.py, works out every device
+and its size from cells/lna.toml; cells/write_netlists.py only types its
+blocks out, and the layout generator will call the same function, so the
+two views cannot disagree and a fault planted there reaches both. The top
+cell lna places each block once (XBIAS, XSTAGE, XFOLLOWER, XCIN, XCB, XCOUT
+and XBYPASS), and the benches name a device by its path, such as
+xdut.xbias.xmp3. A test reads the committed netlist back and holds every
+device's nodes and sizes against the function, and the dc and startup
+decks' device lists against the blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - ports
+     - contents
+     - nets of the top cell on its ports
+   * - lna_bias
+     - BASE SREF VDD VSS
+     - both cores with their start-ups (MP1, RD1, QB0 to QB2, RP, MP2, RD2,
+       QA, MP3, RS1, RS2, RU, MNK, QS; the threshold core's MP1S, RD1S, QFS,
+       RPS, MNS, MP2S, RD2S and its start-up with the trailing S), Q1's
+       replica leg (MPR, MPRT, QR, RER, RBB), the sink's reference PMOS MPS,
+       and the power-up network (CPG0 and CPG1, CPGS0 to CPGS4, CVSD0,
+       CVD2S0, CVSDS0, RPB1, RPB2, QPB); 47 devices
+     - b1 (Q1's base line, RBB's far end and QPB's emitter), sr (MPS's
+       drain), VDD, VSS
+   * - lna_q1
+     - BASE X1 C1 VDD VSS
+     - Q1 (the hbt_array), RE, RDEG with CDEG0 (one unit of 18.255 um), RL
+     - b1, x1 (Rdeg's outer end), c1 (Q1's collector), VDD, VSS
+   * - lna_follower
+     - C1 SREF OUT VDD VSS
+     - Q2 (Nx = 8), R2E, RC2, CPD0 and CPD1, RSD, RISO, the sink (the
+       hbt_mirror, SINK), CREF0 and CREF1 (units of 25.82 um)
+     - c1, sr, e2 (the follower's output), VDD, VSS
+   * - lna_cin
+     - TOP BOT VSS
+     - Cin, 12 cap_cmim units of 27.89 um in 3 rows of 4
+     - x1, RFIN, VSS
+   * - lna_cb
+     - TOP BOT VSS
+     - Cb, 10 units of 28.285 um in 2 rows of 5
+     - b1, VSS, VSS
+   * - lna_cout
+     - TOP BOT VSS
+     - Cout, 4 units of 25.82 um in 2 rows of 2
+     - e2, RFOUT, VSS
+   * - lna_bypass
+     - VDD VSS
+     - CBYP0 to CBYP15, 16 units of 28.87 um in 4 rows of 4, and RBYP
+     - VDD, VSS
+
+A capacitor array's TOP is the cap_cmim units' top plate (Metal5 is the
+bottom plate), and its VSS is the substrate tie alone, as in the primitive
+cmim_array. The small MIM of lna_bias, lna_q1 and lna_follower are units of
+those blocks.
+
 Signal path
 -----------
 
@@ -67,7 +131,7 @@ size is the plan's first choice, and the supply-lead benches judge it.
 Bias
 ----
 
-Two cores give the currents (cells/write_netlists.py, bias_core). Q1's is a
+Two cores give the currents (ishlay/lna_devices.py, bias_core). Q1's is a
 delta-VBE core. In it, QA (one device of 2 emitters) and QB (three devices of 8) run at
 equal currents set by a PMOS mirror (MP1, MP2), so their VBE difference of
 VT ln 12 lies across RP, and the current is VT ln 12 over RP. The emitter
@@ -100,7 +164,8 @@ over the 20 samples at tt and 27 C.
 - MPS, a PMOS of the threshold core, feeds the sink's reference through
   RSD (2 kohm), and the hbt_mirror multiplies it by 14.
 - The PMOS devices are 16 um by 4 um for a core's unit. The mirror outputs'
-  widths follow from the current ratios. Drop resistors (RD1, RD2, RSD and the
+  widths follow from the current ratios, with each finger (at most 4 um)
+  on the 5 nm grid. Drop resistors (RD1, RD2, RSD and the
   sense resistors) keep every PMOS inside its 1.6 V window at 2.625 V and
   keep the cores' HBTs below 1.5 V of VCE.
 
@@ -119,9 +184,150 @@ core. MP3, a quarter of the core's PMOS, sends the core's current through
 the sense resistors RS1 and RS2 (130 and 120 kohm), and once the core runs,
 the tap drives MNK (sg13_lv_nmos) on, which pulls QS's base down and turns it
 off. Each start-up then draws RU's 10 uA through MNK and MP3's 7 uA through
-the sense resistors. Trial cores of this step that sensed on QA's diode node
+the sense resistors. Trial cores of an earlier step that sensed on QA's diode node
 or on MP2's drain let MNK turn on before the core had started, and their
 operating points settled half started (runs not kept).
+
+Power-up network
+~~~~~~~~~~~~~~~~
+
+At threshold_knee2 every PMOS of the cores and mirrors passed its 1.6 V
+window during the 10 ns ramp, MP3 worst at 3.76 V (fast, 85 C). A
+transient of that netlist at the fast corner and 85 C with its nodes
+written out (a study deck, not kept) showed why. While VDD rises, each
+PMOS gate line follows VDD about 0.3 V below it through the devices' gate
+capacitance, so every PMOS stays off and every drain sits on its load near
+0 V. When the ramp ends, QS's collector pulls the gate line down by about
+1.5 V in 3 ns, MP1's gate-source voltage overshoots to 1.8 V, and the
+channels' charge drags the lightly loaded drains below VSS (MP3's drain to
+about -0.8 V). Q1's base line lags longest: MPR and MPRT charge the 12 pF
+of Cb through RBB, so their drain rb stays near 0 V for tens of ns.
+
+The power-up network ([power_up] of cells/lna.toml, written by
+``power_up`` in ishlay/lna_devices.py) makes the mirrors conduct while the
+supply rises, so that their drains follow it:
+
+- CPG (2.5 pF, two cap_cmim units) from Q1's core's gate line pg to VSS
+  and CPGS (6 pF, five units) from the threshold core's pgS to VSS. With
+  the devices' gate capacitance to VDD they divide the ramp, so each line
+  lags VDD by about half of it, every PMOS conducts during the ramp, and
+  MP1's diode then pulls its line back. With larger MIM the lines lag
+  further: 4 pF on pg took MP1, MP2 and MP3 to 1.66 V at tt and 85 C, and
+  8 pF on pgS raised the settle error to 0.7 % (study runs, not kept).
+- QPB, an npn13G2 from VDD with its base on a tap at 0.8 of VDD (RPB1 and
+  RPB2, 150 kohm of rppd in all, about 17 uA), charges Cb while VDD rises.
+  At the operating point its base sits only 0.08 V (slow, 85 C) to 0.41 V
+  (fast, -40 C) above its emitter on Q1's base line, and it carries at most
+  0.3 nA (fast, 85 C), so it is off and adds no noise (op runs of the
+  committed netlist at five of the nine points, 2026-12-24).
+- CVSD, CVD2S and CVSDS (0.25 pF each) from VDD to each core's sense drain
+  and to the threshold core's MN feed d2S. They lift those drains against
+  the charge that the PMOS channels draw as they turn on, which otherwise
+  pulled d2S to about -0.65 V at the slow corner and -40 C with VDD near
+  0.9 V (a study transient of power_up_precharge's netlist, not kept).
+
+These steps were first tried on copies of the netlist in study runs (not
+kept); the three attempts below are their records, each sized by
+``make attempt ATTEMPT=sizing/NAME.toml BENCHES="startup latch"`` (which
+writes its netlist and decks and runs ``signoff sim`` at every corner and
+temperature, 2026-12-24) on the finished benches, at reltol 1e-5 before
+rshunt was added to the simulator options (section Monte Carlo); the
+committed point's own figures with it are in section Results. The figures are each lv
+device's largest voltage between two terminals over both ramps and nine
+points, with the worst settle error of the ramps and of the forced starts.
+
+.. list-table:: Largest lv voltage during the ramps, V
+   :header-rows: 1
+
+   * - device
+     - threshold_knee2 (before)
+     - power_up_gate (gate MIM)
+     - power_up_precharge (+ QPB)
+     - power_up (+ drain MIM, committed)
+   * - MP3
+     - 3.760 (fast, 85 C)
+     - 1.462
+     - 1.462
+     - 1.442 (slow, 85 C)
+   * - MP2
+     - 2.841 (fast, 85 C)
+     - 1.494
+     - 1.494
+     - 1.494 (fast, -40 C, its operating point)
+   * - MPR, MPRT
+     - 2.721 (fast, -40 C)
+     - 2.291 (fast, 85 C)
+     - 1.446
+     - 1.447 (slow, 85 C)
+   * - MP2S
+     - 2.648 (fast, -40 C)
+     - 1.554 (slow, -40 C)
+     - 1.554 (slow, -40 C)
+     - 1.289 (slow, 85 C)
+   * - MP3S
+     - 2.638 (fast, -40 C)
+     - 1.503
+     - 1.503
+     - 1.289
+   * - MNKS
+     - 2.181 (fast, -40 C)
+     - 1.186
+     - 1.186
+     - 1.186 (fast, -40 C)
+   * - MNK
+     - 2.100 (fast, -40 C)
+     - 1.185
+     - 1.185
+     - 1.188 (fast, -40 C)
+   * - MPS
+     - 2.065 (fast, 85 C)
+     - 1.288
+     - 1.288
+     - 1.289
+   * - MP1
+     - 1.827 (fast, 85 C)
+     - 1.445
+     - 1.444
+     - 1.442 (slow, 85 C)
+   * - MNS
+     - 1.312 (slow, -40 C)
+     - 1.373
+     - 1.373
+     - 1.372 (slow, -40 C)
+   * - MP1S
+     - 0.801 (slow, 27 C, slow ramp)
+     - 1.288
+     - 1.288
+     - 1.289
+   * - largest
+     - 3.760, missed by 2.16
+     - 2.291, missed by 0.69
+     - 1.554, met by 0.046
+     - 1.494, met by 0.106
+   * - settle, ramps
+     - 0.018 %
+     - 0.0035 %
+     - 0.0028 %
+     - 0.0026 %
+   * - settle, forced starts
+     - 0.42 %
+     - 0.015 %
+     - 0.015 %
+     - 0.55 %
+
+power_up_precharge already meets the row, by 0.046 V at MP2S, whose
+drain the turn-on charge pulls below VSS early in the ramp; the drain MIM
+take that margin to 0.106 V, where the largest voltage during the ramps is
+MP2's own operating point at the fast corner and -40 C (the mos_v row's
+figure), and no device passes 1.45 V beyond its operating point.
+
+Returning half of Cb to VDD, which an earlier study found to fix Q1's base
+line, was not drawn: QPB does the same without coupling Q1's base to the
+supply, and the supply-lead rows read within 0.14 dB and 0.0001 of mu of
+threshold_knee2's.
+
+Startup and latch benches
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The startup bench ramps VDD from 0 V to the corner's supply in 10 ns and in
 100 us, with no initial conditions or node guesses, so each transient starts
@@ -129,32 +335,51 @@ from the all-off state. It reads five branch currents (each core's own
 device, QA of the delta-VBE core and QFS of the threshold core, Q1, Q2 and
 the sink's fourteen outputs) 20 us after the end of each
 ramp and compares them with an op of the same deck at full supply, which is
-the dc bench's analysis on the same netlist and corner. Every branch settles
-within 0.009 % at every corner and temperature (worst at slow and -40 C, the
-threshold core's QFS after the fast ramp).
+the dc bench's analysis on the same netlist and corner. It integrates with
+the trapezoidal rule, written out in the deck (``.option method=trap``),
+because the backward differences of gear would damp a real oscillation as
+well as the integrator's own. At the slow corner and -40 C, where an earlier
+study saw trapezoidal ringing of 5.11 % on the Cb loop, the committed deck
+read a settle error of 0.000255 % with trap and 0.000207 % with gear, and
+the largest lv voltage 1.41223 V against 1.41222 V (the signoff run's deck
+for that point, run once each way with ngspice, 2026-12-24), so the figure
+does not come from the integrator. One startup run at that point took 8.2 s
+of CPU.
 
-The lv devices do not hold their 1.6 V window during the fast ramp.
+The latch bench (benches/latch.sp, written with the startup bench) starts
+each core from forced states: with VDD at its full value, a switch holds
+every PMOS gate line at VDD (every mirror off, the start-up must bring the
+cores up) or at VDD - 1.5 V (every mirror over-driven) for 1 us, and opens.
+Each branch must end within 5 % of its operating point 20 us later, the
+project's own row latch. Each gate line is read halfway through the hold,
+and a line more than 50 mV from its level makes the figure 100 %, since
+that run did not start from the state. The switches live in a deck of their
+own because an open switch is still part of the circuit: in the ramps, open
+switches of 1 Gohm to a level held at 1.0 V while VDD rose below it raised
+MP2's largest voltage from 1.49 to 1.67 V at tt and -40 C, while 1 Gohm from
+each gate line to VDD alone kept every lv device at or below 1.43 V there
+and at the slow corner and 27 C (study runs, not kept). A 1e12 ohm open
+switch in the startup deck had instead sent the ramps' first operating
+point to ngspice's transient fallback at the slow corner and -40 C. One
+latch run takes about 7 s of CPU.
 
-- With a 10 ns ramp every PMOS of the cores and mirrors sees more than
-  1.6 V, because its source rises with VDD while the load on its drain holds
-  the drain near 0 V. The worst is MP3, the start-up's sense PMOS of Q1's
-  core, at 3.76 V (fast, 85 C, at reltol 1e-5; 3.55 V at the earlier point
-  and ngspice's default tolerance). Its drain sits on 250 kohm alone, and when QS pulls the
-  mirror line down, the drain swings 0.7 V below VSS, which we take to be
-  coupling through MP3's gate-drain capacitance (tt and 27 C, a transient of
-  the bench's deck with its nodes written out, not kept).
-- With a 100 us ramp the largest spread is 1.494 V (fast, -40 C), the
-  operating point's own.
-- The startup_mos_v row therefore stays pending. Each drain would need to
-  follow VDD during a fast ramp without upsetting the start-up's sense, or
-  the current sources would need devices rated for the whole supply. No
-  such change is drawn yet.
+The committed point settles within 0.0024 % after the ramps (fast, 85 C,
+the sink after the 10 ns ramp) and within 0.55 % after the forced starts
+(slow, 85 C, the threshold core's QFS after the over-driven start, still
+creeping back at 20 us).
 
-Without its start-up (the fault startup_removed), the delta-VBE core of the
-earlier points still started in ngspice at every corner and temperature.
-The threshold core does not: with both start-ups removed, the settle error
-reads 99.9994 % at the fast corner and 85 C and misses the row at three of
-the nine points, so the entry now catches the fault.
+Without its start-up (the fault startup_removed) each core still starts in
+both ramps, because the gate MIM make the mirrors conduct while VDD rises,
+so the startup row no longer judges the start-up: the entry is not caught
+and stays listed. The forced all-off start does judge it: without the
+start-ups the cores stay off, and the latch row reads 99.999 % at six of the
+nine points (startup_removed_latch). The fault latch_added plants a latch
+in the delta-VBE core, a PMOS on the mirror line feeding the base of an HBT
+that pulls the line down. Its operating point lands on the normal state at
+seven of the nine points (at 85 C at the fast and the typical corner it
+lands in the latch itself), and from the over-driven start the core ends at
+up to 375 % of its current (fast, -40 C), so the latch row catches it at
+those seven points.
 
 Ground
 ------
@@ -380,17 +605,18 @@ dc, 69 sp, 69 noise, 9 ip3, 9 startup, 9 lead, 3 lead_noise, 3 lead_ip3 and
 Results
 -------
 
-From ``signoff run signoff/lna.toml -j 7`` on the working tree on
-2026-12-24 at the committed point threshold_knee2, on the schematic, at
-reltol 1e-5. It took 10 min 20 s of wall time and 64 min of CPU on seven
-cores. Every row waits for the layout, and the run ended in SIGNOFF FAIL
-only because signoff/pending still held the earlier point's rows, three of
-which no longer had anything failing under them (iip3/schematic,
-iip3_lead/schematic and the fault startup_removed), and so had to go. The
+From ``signoff run signoff/lna.toml -j 6`` on the working tree on
+2026-12-24 at the committed point power_up, on the schematic, at reltol
+1e-5 with rshunt=1e12 (section Monte Carlo). It took 12 min 37 s of wall
+time on six cores and ended in SIGNOFF OPEN: every row waits for the
+layout. A run before rshunt was added read every figure below the same to
+the digits given, but for the startup row's 0.0026 %. The
 specification's rows with mismatch run their 20 samples at tt at -40, 27
-and 85 C, so signoff/lna.toml adds two rows of our own, idd_fast_mismatch
-(the supply current with 20 samples at the fast corner) and vce_corners
-(VCE at every corner and temperature).
+and 85 C, so signoff/lna.toml adds rows of our own: idd_fast_mismatch (the
+supply current with 20 samples at the fast corner), vce_corners (VCE at
+every corner and temperature) and latch (the forced starts). The mismatch
+samples differ from the earlier point's, because the netlist holds more
+devices, so the sampled worst figures moved by up to 0.28 dB.
 
 .. list-table::
    :header-rows: 1
@@ -402,23 +628,23 @@ and 85 C, so signoff/lna.toml adds two rows of our own, idd_fast_mismatch
      - margin
    * - s11
      - -10 dB
-     - -11.93 dB
+     - -11.89 dB
      - tt, -40 C, sample 15
-     - 1.93 dB
+     - 1.89 dB
    * - s21
      - 10 dB
-     - 12.56 dB
-     - tt, 85 C, sample 17
-     - 2.56 dB
+     - 12.28 dB
+     - tt, 85 C, sample 12
+     - 2.28 dB
    * - nf
      - 4.5 dB
-     - 4.25 dB
-     - tt, 85 C, sample 2
-     - 0.25 dB
+     - 4.27 dB
+     - tt, 85 C, sample 17
+     - 0.23 dB
    * - idd
      - 6 mA
      - 5.34 mA
-     - tt, -40 C, sample 4
+     - tt, -40 C, sample 15
      - 0.66 mA
    * - vce
      - 1.5 V
@@ -442,29 +668,29 @@ and 85 C, so signoff/lna.toml adds two rows of our own, idd_fast_mismatch
      - 0.18 dB
    * - startup
      - 5 %
-     - 0.009 %
-     - slow, -40 C, 10 ns ramp
-     - 4.99 %
+     - 0.0024 %
+     - fast, 85 C, 10 ns ramp (the sink)
+     - 5.00 %
    * - startup_mos_v
      - 1.6 V
-     - 3.76 V
-     - fast, 85 C, 10 ns ramp (MP3)
-     - missed by 2.16 V
+     - 1.494 V
+     - fast, -40 C, 10 ns ramp (MP2 at its operating point)
+     - 0.106 V
    * - s11_lead
      - -10 dB
-     - -10.96 dB
+     - -11.10 dB
      - fast, -40 C
-     - 0.96 dB
+     - 1.10 dB
    * - s21_lead
      - 10 dB
-     - 11.99 dB
+     - 12.00 dB
      - slow, 85 C
-     - 1.99 dB
+     - 2.00 dB
    * - stability_lead
      - 1
-     - 1.0060
+     - 1.0059
      - fast, -40 C
-     - 0.0060
+     - 0.0059
    * - nf_lead
      - 4.5 dB
      - 4.46 dB
@@ -472,31 +698,39 @@ and 85 C, so signoff/lna.toml adds two rows of our own, idd_fast_mismatch
      - 0.04 dB
    * - iip3_lead
      - -5 dBm
-     - -4.80 dBm
+     - -4.81 dBm
      - slow, -40 C
-     - 0.20 dB
+     - 0.19 dB
    * - idd_fast_mismatch (own)
      - 6 mA
-     - 5.47 mA
-     - fast, -40 C, sample 4
-     - 0.53 mA
+     - 5.49 mA
+     - fast, 27 C, sample 15
+     - 0.51 mA
    * - vce_corners (own)
      - 1.5 V
      - 1.415 V
      - fast, -40 C (QB)
      - 0.085 V
+   * - latch (own)
+     - 5 %
+     - 0.55 %
+     - slow, 85 C, over-driven start (QFS)
+     - 4.45 %
 
-Every binding row but startup_mos_v is met on the schematic. The rows of
-the power-up and supply-lead benches run at every corner without mismatch.
+Every binding row is met on the schematic. The rows of the power-up,
+latch and supply-lead benches run at every corner without mismatch.
 With the supply lead every row reads as on an ideal supply to within
 0.02 dB, so the damped bypass (20 pF and 3 ohm) holds the supply. The
 sizing's S11 with the MIM plates' capacitance, which the schematic does not
 hold, is -10.35 dB at the fast corner and -40 C (LNA sizing notes, section
 Chosen point).
 
-The corners without mismatch, from the sizing study's run of the same
-netlist (``make attempt ATTEMPT=sizing/threshold_knee2.toml``, which runs
-``signoff sim`` for each bench and corner), gave the following.
+The corners without mismatch, from the sizing study's run of
+threshold_knee2's netlist (``make attempt ATTEMPT=sizing/threshold_knee2.toml``,
+which runs ``signoff sim`` for each bench and corner), gave the following.
+The committed point adds the power-up network to it; in the run above its
+rows without mismatch read the same to the digits given (S11 -10.98 dB at
+fast and -40 C, S21 11.98 dB and NF 4.46 dB at slow and 85 C, VCE 1.415 V).
 
 .. list-table::
    :header-rows: 1
@@ -529,7 +763,8 @@ netlist (``make attempt ATTEMPT=sizing/threshold_knee2.toml``, which runs
 The stretch rows read S12 -60.1 dB worst (met), S22 -2.42 dB worst at fast
 and -40 C (missed, the follower's output is far from 50 ohm), nf_stretch
 4.46 dB at slow and 85 C (missed) and P1dB -17.81 dBm at slow and -40 C
-(missed, table below).
+(missed, table below; the run above, which read every point within 0.01 dB
+of the earlier point's).
 
 .. list-table:: Input P1dB, least of the three tones, in dBm
    :header-rows: 1
@@ -559,13 +794,13 @@ RFOUT down by no more than its current into the load (not checked by a run).
 Faults
 ~~~~~~
 
-The fault entries of signoff/lna.toml patch the netlist writer and rebuild
-the netlist with ``make update-lna``. signoff can catch a fault on a row
+The fault entries of signoff/lna.toml patch the one sizing function of both
+views (ishlay/lna_devices.py) and rebuild the netlist and the benches
+written from it with ``make update-lna``. signoff can catch a fault on a row
 only when the row passes without it, and every row of the LNA waits for its
 layout, so it judges them on each row's schematic item. The figures come
-from the faults check of the same run, and for the two entries that signoff
-does not simulate, from ``signoff sim signoff/lna.toml sp --samples 20`` on
-the patched netlist.
+from the faults check of ``signoff run signoff/lna.toml -j 6`` on the
+working tree on 2026-12-24 (section Results).
 
 .. list-table::
    :header-rows: 1
@@ -577,19 +812,28 @@ the patched netlist.
    * - mirror_half_vce
      - the PMOS devices that feed Q1's replica (MPR, MPRT) at half their
        width
-     - VCE 1.79 V (tt, -40 C, sample 17)
+     - VCE 1.78 V (tt, -40 C, sample 17)
      - yes
    * - mirror_half_s11
      - the same
-     - S11 -16.60 dB worst, better than without the patch
+     - S11 -17.77 dB worst, better than without the patch
      - no, listed
    * - mirror_half_s21
      - the same
-     - S21 10.61 dB least (tt, 85 C, sample 17)
+     - S21 10.93 dB least (tt, 85 C, sample 12)
      - no, listed
    * - startup_removed
-     - both cores without their start-up
-     - settle error 99.9994 % (fast, 85 C), three of nine points missed
+     - both cores without their start-up (and the MIM on their sense
+       drains)
+     - settle error 0.0012 % (slow, 85 C): the cores start in both ramps
+     - no, listed
+   * - startup_removed_latch
+     - the same, against the latch row
+     - 99.999 % (slow, -40 C), six of nine points missed
+     - yes
+   * - latch_added
+     - a latch on Q1's core's mirror line (MPL, RLB, QL)
+     - 374.6 % (fast, -40 C), seven of nine points missed
      - yes
 
 Monte Carlo
@@ -598,10 +842,23 @@ Monte Carlo
 The rows with samples were run over 300 fixed seeds outside CI, at the points
 where the specification takes its 20 (tt at -40, 27 and 85 C, and the fast
 corner for the own supply row). A sample passes a row when it meets it at
-every temperature. The run of the committed point (``make mc JOBS=7``) took
-4 min 46 s on seven cores. At the fast corner and 85 C the supply current
-has a mean of 5.26 mA and a sigma of 0.080 mA over the 300 samples, worst
-5.54 mA, against 0.19 mA and 5.84 mA at the earlier point sink_supply.
+every temperature. The run of the committed point power_up (``make mc
+JOBS=6``, 2026-12-24) took 4 min 28 s on six cores. At the fast corner and
+85 C the supply current has a mean of 5.28 mA and a sigma of 0.083 mA over
+the 300 samples, worst 5.50 mA, against 0.080 mA and 5.54 mA at
+threshold_knee2 and 0.19 mA and 5.84 mA at the earlier point sink_supply.
+
+The first run of power_up at reltol 1e-5 alone found no operating point for
+sample 170 at the fast corner and 27 C: ngspice's gmin and source stepping
+and its transient fallback all failed. The same sample converges to 5.40 mA
+with QPB's base tied to its emitter, with reltol 1e-4, or with 1e12 ohm
+from every node to ground (rshunt), so the netlist is not at fault but
+QPB, which conducts while the solver's guess has Q1's base line low, makes
+the solve harder. signoff/lna.toml therefore adds rshunt=1e12 to every
+simulation of the LNA (2.6 pA at most a node), and the table below comes
+from the run with it, where all 300 samples converged. With mismatch at the
+fast corner and -40 C, a point that the sampled VCE row does not take (it
+samples at tt), the largest VCE reached 1.526 V in that run.
 
 .. mc table start, written by benches/mc_table.py; do not edit between the marks
 
@@ -621,18 +878,18 @@ has a mean of 5.26 mA and a sigma of 0.080 mA over the 300 samples, worst
    * - s21
      - at least 10 dB
      - 100.0 % (300 of 300, at -40, 27, 85 C)
-     - 12.21 dB
-     - tt, 85 C, sample 187
+     - 12.23 dB
+     - tt, 85 C, sample 300
    * - nf
      - at most 4.5 dB
      - 100.0 % (300 of 300, at -40, 27, 85 C)
-     - 4.339 dB
-     - tt, 85 C, sample 263
+     - 4.321 dB
+     - tt, 85 C, sample 279
    * - idd
      - at most 6 mA
      - 100.0 % (300 of 300, at -40, 27, 85 C)
-     - 5.393 mA
-     - tt, 27 C, sample 292
+     - 5.367 mA
+     - tt, -40 C, sample 121
    * - vce
      - at most 1.5 V
      - 100.0 % (300 of 300, at -40, 27, 85 C)
@@ -641,8 +898,8 @@ has a mean of 5.26 mA and a sigma of 0.080 mA over the 300 samples, worst
    * - idd_fast_mismatch
      - at most 6 mA
      - 100.0 % (300 of 300, at -40, 27, 85 C)
-     - 5.547 mA
-     - fast, 27 C, sample 292
+     - 5.518 mA
+     - fast, 27 C, sample 121
 
 .. mc table end
 
@@ -679,16 +936,23 @@ Open items
 ----------
 
 - The layout, so that signoff can judge the rows after extraction, and the
-  area. The committed capacitors hold 47 cap_cmim units of 36,300 um2 of
-  MIM, about 1.8 times the area stretch row, and the bias cores' resistors
+  area. The capacitor arrays hold 42 cap_cmim units and the blocks 15 more
+  (the power-up network's 10 among them), and the bias cores' resistors
   add to it.
 - The noise figure after extraction. It is 0.036 dB inside its row at the
   slow corner and 85 C on the schematic, and the model puts the MIM plates'
   own cost near 0.15 dB, so the layout must find margin (shorter Q1 wiring,
   a smaller CIN plate, or less Rdeg paid from IIP3's 0.18 dB).
-- The lv window during a 10 ns power-up (startup_mos_v), missed by 2.16 V.
-- Two fault entries that the schematic does not catch (mirror_half_s11 and
-  mirror_half_s21).
+- The power-up rows after extraction, because the wiring's capacitance on
+  the gate lines and drains moves the divide of the ramp that the gate MIM
+  set.
+- Three fault entries that the schematic does not catch (mirror_half_s11,
+  mirror_half_s21, and startup_removed against the startup row, which
+  startup_removed_latch catches from the forced start).
 - The thin margins. Beside the noise figure, IIP3 is within 0.18 dB of its
   row at the slow corner and -40 C, S11 with the plate capacitance within
   0.35 dB, and mu within 0.006 of 1 at the fast corner and -40 C.
+- With mismatch at the fast corner and -40 C the largest VCE reached
+  1.526 V in the Monte Carlo run (section Monte Carlo), past the 1.5 V of
+  the VCE row, which samples at tt only; no row takes that point, and the
+  design is not changed for it in this step.

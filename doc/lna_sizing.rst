@@ -500,7 +500,7 @@ Every current of a delta-VBE core is VT ln 12 over RP, and VBE hardly moves
 with the process corner, so the current follows the resistor corner. A core
 whose current is an lv NMOS's Vgs over an rppd RP does not, because the
 NMOS threshold rises at the ss corner about as much as rppd rises at wcs.
-In the threshold core (cells/write_netlists.py, threshold_core) MN
+In the threshold core (ishlay/lna_devices.py, threshold_core) MN
 (sg13_lv_nmos, 4/1) holds RP's top at its own Vgs, and QF, driven from MN's
 drain, feeds RP from the PMOS mirror's diode MP1 through RD1. More current
 raises MN's gate, which pulls QF's base down, so the loop holds
@@ -1008,8 +1008,15 @@ Linearity section expects of an over-driven sink.
 Chosen point
 ------------
 
-threshold_knee2 is the committed point (cells/lna.toml, ``make sizing``
-writes it). Every binding row is met on the schematic at every corner,
+threshold_knee2 is the sizing of the committed point. The committed
+attempt, power_up (cells/lna.toml, ``make sizing`` writes it), adds the
+power-up network to it and changes no choice of the sizing (the PMOS
+fingers, now each on the 5 nm grid, move the sink mirror's closing scale
+from 1.0209 to 1.0203); its start-up
+attempts are in the LNA notes, section Start-up, and its signoff figures in
+section Results, within 0.28 dB of the sampled figures below and equal to
+the unsampled ones. The rest of this section is threshold_knee2's record.
+Every binding row is met on the schematic at every corner,
 temperature and mismatch sample that the locked table names, IIP3 included,
 and the sizing's S11 with the plate capacitance is -10.35 dB at worst (fast,
 -40 C). The table gives the worst figure of each row from the whole signoff

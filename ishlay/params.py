@@ -253,9 +253,15 @@ LNA_SECTIONS = {
              "ru_ohm"),
     "bypass": ("c_pf", "r_ohm"),
     "sink_core": ("i_ua", "rp_ohm", "rp_rsil_ohm"),
+    # the power-up network: MIM from each core's PMOS gate line to VSS, MIM from the lagging drains to VDD, and
+    # the precharge follower of Q1's base line with its divider's ratio and total resistance (LNA notes, Start-up)
+    "power_up": ("gate_pf", "gate_sink_pf", "drain_pf", "precharge_ratio", "precharge_ohm"),
 }
-LNA_OPTIONAL = ("sink_core",)  # the sink's own core, with a law of its own; else the sink copies the core
-LNA_ZERO = ("rp_rsil_ohm", "threshold_share", "cdeg_pf")  # no rsil part in RP; Q1 on the PTAT core alone; no bypass
+# the sink's own core, with a law of its own, else the sink copies the core; the power-up network, else none
+LNA_OPTIONAL = ("sink_core", "power_up")
+# no rsil part in RP; Q1 on the PTAT core alone; no Cdeg; a part of the power-up network left out
+LNA_ZERO = ("rp_rsil_ohm", "threshold_share", "cdeg_pf", "gate_pf", "gate_sink_pf", "drain_pf", "precharge_ratio",
+            "precharge_ohm")
 # a core whose current is an lv NMOS's Vgs over an rppd RP, in place of the delta-VBE core's RP entries
 THRESHOLD_CORE = ("i_ua", "kind", "rp_ohm", "rd1_ohm", "nmos_w_um", "nmos_l_um")
 # Q1's share of its replica current taken from a threshold core, which may be absent
@@ -312,10 +318,16 @@ def lna(params):
                 low, top = LNA_INTEGERS[section, name]
                 if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= top:
                     raise ParamError(f"lna [{section}] {name} must be an integer from {low} to {top}, got {value!r}")
+            elif name == "precharge_ratio":
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < 1:
+                    raise ParamError(f"lna [{section}] precharge_ratio must be a number from 0 up to 1, got {value!r}")
             elif name in LNA_ZERO:
                 if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0:
                     raise ParamError(f"lna [{section}] {name} must be zero or a positive number, got {value!r}")
             elif isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
                 raise ParamError(f"lna [{section}] {name} must be a positive number, got {value!r}")
             values[section][name] = value
+    power_up = values.get("power_up", {})
+    if power_up and bool(power_up["precharge_ratio"]) != bool(power_up["precharge_ohm"]):
+        raise ParamError("lna [power_up] precharge_ratio and precharge_ohm must both be zero or both be set")
     return values

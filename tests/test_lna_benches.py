@@ -412,11 +412,21 @@ def test_startup_deck_reads_every_lv_mos_and_branch_of_the_netlist():
     hbts, mos = write_dc.flatten(ROOT / "cells" / "lna.spice")
     branches, listed_mos = write_startup.listed((ROOT / "benches" / "startup.sp").read_text())
     assert sorted(listed_mos) == sorted(device["name"] for device in mos)
-    # one reference branch a core, counted by the cores' mirror diodes MP1
-    cores = [device["name"] for device in mos if re.fullmatch(r"xdut\.xmp1\w*", device["name"])]
+    # one reference branch a core, counted by the cores' mirror diodes MP1, each under the bias block
+    cores = [device for device in mos if re.fullmatch(r"xdut\.xbias\.xmp1s?", device["name"])]
     references = [name for name in branches if name.startswith("reference_")]
     assert sorted(set(branches) - set(references)) == ["q1", "q2", "sink"]
     assert len(references) == len(cores) == 2
+    # every PMOS gate line, which is each core's diode's gate, forced in both states by the latch deck alone
+    text = (ROOT / "benches" / "startup.sp").read_text()
+    latch = (ROOT / "benches" / "latch.sp").read_text()
+    lines = sorted({device["g"] for device in mos if device["type"] == "p"})
+    assert lines == sorted(device["g"] for device in cores) == ["xdut.xbias.pg", "xdut.xbias.pgs"]
+    assert {state: sorted(found) for state, found in write_startup.forced(latch).items()} == {"off": lines,
+                                                                                             "over": lines}
+    assert write_startup.forced(text) == {"off": [], "over": []} and "sforce" not in text
+    assert ".option method=trap" in text.splitlines() and ".option method=trap" in latch.splitlines()
+    assert write_startup.listed(latch)[0] == branches
 
 
 def test_startup_deck_without_a_branch_fails(tmp_path):
@@ -453,8 +463,46 @@ def test_startup_of_a_branch_that_cannot_settle(tmp_path):
               re.findall(r"^ramp (\S+) (\w+) end \S+ error_pct (\S+)$", output, re.M)}
     assert set(errors) == {(ramp, branch) for ramp in write_startup.RAMPS_S
                            for branch in ("reference_xqa", "q1", "q2", "sink")}
-    # the branches fed straight from VDD through rppd settle within the 20 us
+    # the branches fed from VDD through the PMOS diode or rppd settle within the 20 us
     assert all(error < 1 for (ramp, branch), error in errors.items() if branch != "q2")
+
+
+def test_startup_forced_states_hold_and_let_go(tmp_path):
+    """The stand-in's gate line reads VDD (2.5 V) while forced off and VDD - 1.5 V while over-driven, and every
+    branch, Q2 too since a forced run starts from its own operating point with Cb charged, ends at its value."""
+    assert run([sys.executable, "benches/write_startup.py", "--netlist", str(STARTUP_STANDIN), "--out",
+                str(tmp_path / "startup.sp")]).returncode == 0
+    output = ngspice(tmp_path / "run", tmp_path / "latch.sp", STARTUP_STANDIN)
+    held = dict(re.findall(r"^state (\w+) gate xdut\.xbias\.pg held (\S+)$", output, re.M))
+    assert float(held["off"]) == pytest.approx(2.5, abs=0.01)
+    assert float(held["over"]) == pytest.approx(2.5 - write_startup.OVERDRIVE_V, abs=0.01)
+    assert "not held" not in output
+    ends = re.findall(r"^state (\w+) (\w+) end \S+ error_pct (\S+)$", output, re.M)
+    assert {(state, branch) for state, branch, _ in ends} == {(state, branch) for state in write_startup.STATES
+                                                             for branch in ("reference_xqa", "q1", "q2", "sink")}
+    assert figures(output, ["latch_error_pct"])["latch_error_pct"] < 1
+
+
+def test_startup_forced_state_that_does_not_take_reads_100(tmp_path):
+    """A source that holds the gate line at 1.2 V keeps either forced state from taking: neither start is a start
+    from that state, and the figure reads 100 %, not the small errors of the branches."""
+    held = tmp_path / "held.spice"
+    held.write_text(STARTUP_STANDIN.read_text().replace("XMP VSS VSS VDD VDD", "VHOLD pg VSS 1.2\nXMP VSS VSS VDD VDD"))
+    assert run([sys.executable, "benches/write_startup.py", "--netlist", str(held), "--out",
+                str(tmp_path / "startup.sp")]).returncode == 0
+    output = ngspice(tmp_path / "run", tmp_path / "latch.sp", held)
+    assert re.search(r"^state off gate xdut\.xbias\.pg not held$", output, re.M)
+    assert re.search(r"^state over gate xdut\.xbias\.pg not held$", output, re.M)
+    assert figures(output, ["latch_error_pct"])["latch_error_pct"] == 100
+
+
+def test_startup_deck_without_a_gate_line_fails(tmp_path):
+    bare = tmp_path / "bare.spice"
+    bare.write_text(STARTUP_STANDIN.read_text().replace("XMPD pg pg VDD VDD sg13_lv_pmos w=4u l=1u ng=1",
+                                                        "XRPD VDD pg VSS rppd w=1u l=10u b=0"))
+    result = run([sys.executable, "benches/write_startup.py", "--netlist", str(bare), "--out",
+                  str(tmp_path / "startup.sp")])
+    assert result.returncode == 2 and "no lv PMOS gate line to force" in result.stderr
 
 
 # LEAD BENCHES
@@ -502,3 +550,15 @@ def test_lead_in_series_with_the_supply_by_hand(tmp_path):
     x = 2 * math.pi * 6e9 * 1e-9
     hand = 20 * math.log10(abs(complex(0.1, x)) / abs(complex(100.1, x)))
     assert found["s11_max_db"] == pytest.approx(hand, abs=0.15)
+
+
+def test_startup_check_without_the_latch_deck_fails(tmp_path):
+    deck = tmp_path / "startup.sp"
+    assert run([sys.executable, "benches/write_startup.py", "--netlist", str(STARTUP_STANDIN), "--out",
+                str(deck)]).returncode == 0
+    assert run([sys.executable, "benches/write_startup.py", "--netlist", str(STARTUP_STANDIN), "--out", str(deck),
+                "--check"]).returncode == 0
+    (tmp_path / "latch.sp").unlink()
+    result = run([sys.executable, "benches/write_startup.py", "--netlist", str(STARTUP_STANDIN), "--out", str(deck),
+                  "--check"])
+    assert result.returncode == 2 and "latch.sp: not readable" in result.stderr

@@ -121,10 +121,33 @@ def test_plate_lines_put_pins_outside():
                              "CPLATE_b xdut.b 0 2.4f"]
 
 
+HIERARCHY = """.subckt arr TOP BOT VSS
+XC0 TOP BOT cap_cmim w=20u l=20u
+XC1 TOP mid cap_cmim w=20u l=20u
+RX mid BOT 1
+.ends arr
+.subckt lna RFIN RFOUT VDD VSS
+XA a RFIN VSS arr
+XB RFOUT a VSS arr
+.ends lna
+"""
+
+
+def test_shunts_follow_the_hierarchy():
+    # XA: tops on a, bottoms on RFIN and xa.mid; XB: tops on RFOUT, bottoms on a and xb.mid
+    found = plates.shunts(HIERARCHY, HAND)
+    assert found == pytest.approx({"a": 5.6, "RFIN": 4.0, "xa.mid": 4.0, "RFOUT": 1.6, "xb.mid": 4.0})
+    lines = plates.plate_lines(found, plates.lna_pins(HIERARCHY))
+    assert "CPLATE_xa_mid xdut.xa.mid 0 4f" in lines and "CPLATE_RFOUT rfout 0 1.6f" in lines
+
+
 @pytest.mark.parametrize("text, message", [
+    (HIERARCHY.replace("XB RFOUT a VSS arr", "XB RFOUT a arr"), "joins 2 nets to the 3 ports"),
+    (HIERARCHY.replace("RX mid BOT 1", "XS mid BOT VSS arr"), "places itself"),
     (lna(ARRAY_A.replace("w=20u l=20u", "w=20.01u l=20u", 1)), "larger than the extracted unit"),
     (lna(ARRAY_A.replace("w=20u ", "", 1)), "without w and l"),
-    (lna(ARRAY_A) + ".subckt other A B\nXC A B cap_cmim w=10u l=10u\n.ends other\n", "outside .subckt lna"),
+    (lna(ARRAY_A) + ".subckt other A B\nXC A B cap_cmim w=10u l=10u\n.ends other\n", "which lna does not place"),
+    (lna(ARRAY_A) + "XC A B cap_cmim w=10u l=10u\n", "outside .subckt lna"),
     (lna(ARRAY_A).replace(".subckt lna", ".subckt amp"), "no .subckt lna"),
     (lna(ARRAY_A).replace(".ends lna", ""), "has no .ends"),
 ])

@@ -212,11 +212,11 @@ def test_plain_follower_drops_the_pulldown_parts_and_refuses_them():
 
     primitives = params.load(params.PARAMS)
     text = write_netlists.lna(values, params.hbt_array(primitives), params.hbt_mirror(primitives))
-    assert "XQ2 VDD c1 e2a VSS" in text and "XRC2" not in text and "XCPD" not in text
+    assert "XQ2 VDD C1 e2a VSS" in text and "XRC2" not in text and "XCPD" not in text
     # the active pull-down's netlist has both, with Q2's collector on c2
     both = write_netlists.lna(params.lna(params.load(params.LNA_PARAMS)), params.hbt_array(primitives),
                               params.hbt_mirror(primitives))
-    assert "XQ2 c2 c1 e2a VSS" in both and "XRC2 VDD c2" in both and "XCPD0 c2 sb" in both
+    assert "XQ2 c2 C1 e2a VSS" in both and "XRC2 VDD c2" in both and "XCPD0 c2 sb" in both
 
 
 def test_plain_follower_attempt_needs_no_pulldown_choices(tmp_path):
@@ -261,16 +261,20 @@ def test_sink_core_is_optional_and_checked():
 
 
 def lna_body(table):
-    """The lna subcircuit's lines written from a parameter table, every device named once."""
+    """The device lines of the LNA's blocks written from a parameter table, every device named once in its block."""
     sys.path.insert(0, str(ROOT / "cells"))
     import write_netlists
 
     primitives = params.load(params.PARAMS)
     text = write_netlists.lna(params.lna(table), params.hbt_array(primitives), params.hbt_mirror(primitives))
-    body = text.split(".subckt lna RFIN RFOUT VDD VSS", 1)[1].split(".ends lna", 1)[0]
-    names = [line.split()[0] for line in body.splitlines() if line.startswith("X")]
-    assert len(names) == len(set(names))
-    return body
+    body = []
+    for block in re.findall(r"^\.subckt (lna_\w+) .*?^\.ends \1$", text, re.M | re.S):
+        lines = text.split(f".subckt {block} ", 1)[1].split(f".ends {block}", 1)[0].splitlines()[1:]
+        names = [line.split()[0] for line in lines if line.startswith("X")]
+        assert len(names) == len(set(names)), block
+        body += lines
+    assert body
+    return "\n".join(body) + "\n"
 
 
 def test_netlist_with_a_sink_core_names_every_device_once():
@@ -280,7 +284,7 @@ def test_netlist_with_a_sink_core_names_every_device_once():
     table["core"]["rp_rsil_ohm"] = 1250.0
     body = lna_body(table)
     # the sink's mirror on the sink core's line, Q1's replica on the first core's, and each core's RP in two parts
-    assert re.search(r"^XMPS sr pgS VDD VDD sg13_lv_pmos", body, re.M)
+    assert re.search(r"^XMPS SREF pgS VDD VDD sg13_lv_pmos", body, re.M)
     assert re.search(r"^XMPR rb pg VDD VDD sg13_lv_pmos", body, re.M)
     assert re.search(r"^XRT pe px VSS rsil w=2u l=357.635u", body, re.M)
     assert re.search(r"^XRTS peS pxS VSS rsil ", body, re.M) and re.search(r"^XRPS pxS VSS VSS rppd ", body, re.M)
@@ -298,7 +302,11 @@ def test_sizing_stops_on_an_unknown_kit(tmp_path):
 # NETLIST
 def test_lna_netlist_holds_only_kit_devices_and_own_cells():
     text = (ROOT / "cells" / "lna.spice").read_text()
-    body = text.split(".subckt lna RFIN RFOUT VDD VSS", 1)[1].split(".ends lna", 1)[0]
+    top = text.split(".subckt lna RFIN RFOUT VDD VSS", 1)[1].split(".ends lna", 1)[0]
+    # the top cell places the blocks alone
+    placed = [line.split()[-1] for line in top.splitlines() if line.strip() and not line.startswith("*")]
+    assert placed and all(cell.startswith("lna_") for cell in placed)
+    body = lna_body(params.load(params.LNA_PARAMS))
     kinds = {}
     for line in body.splitlines():
         if line.strip() and not line.startswith("*"):
@@ -395,15 +403,18 @@ def test_netlist_with_a_threshold_core_and_a_share_of_q1():
     assert re.search(r"^XMNS nbS peS VSS VSS sg13_lv_nmos w=4u l=1u", body, re.M)
     assert re.search(r"^XQFS cfS nbS peS VSS npn13G2", body, re.M)
     assert re.search(r"^XQSS cfS suS peS VSS npn13G2", body, re.M)
-    assert re.search(r"^XRPS peS VSS VSS rppd w=1u", body, re.M) and "rsil" not in body.split("* threshold core")[1]
+    assert re.search(r"^XRPS peS VSS VSS rppd w=1u", body, re.M) and not re.search(r"^XRTS ", body, re.M)
 
     # Q1's replica current split 3 to 1 between the PTAT core's line and the threshold core's
-    widths = {name: float(width) for name, width in
-              re.findall(r"^X(MPRT?) rb pgS? VDD VDD sg13_lv_pmos w=([\d.]+)u", body, re.M)}
+    # each finger's width is on the 5 nm grid, which moves a device by at most 2.5 nm a finger
+    widths = {name: (float(width), int(fingers)) for name, width, fingers in
+              re.findall(r"^X(MPRT?) rb pgS? VDD VDD sg13_lv_pmos w=([\d.]+)u l=\S+ ng=(\d+)", body, re.M)}
     replica = table["q1"]["ic_ma"] / table["q1"]["replica"] * table["q1"]["mirror_scale"]
     unit = table["core"]["pmos_w_um"]
-    assert widths["MPR"] == pytest.approx(unit * replica * 0.75 / (table["core"]["i_ua"] * 1e-3), abs=1e-3)
-    assert widths["MPRT"] == pytest.approx(unit * replica * 0.25 / (THRESHOLD_SINK["i_ua"] * 1e-3), abs=1e-3)
+    width, fingers = widths["MPR"]
+    assert width == pytest.approx(unit * replica * 0.75 / (table["core"]["i_ua"] * 1e-3), abs=0.0025 * fingers + 1e-6)
+    width, fingers = widths["MPRT"]
+    assert width == pytest.approx(unit * replica * 0.25 / (THRESHOLD_SINK["i_ua"] * 1e-3), abs=0.0025 * fingers + 1e-6)
     assert re.search(r"^XMPRT rb pgS ", body, re.M)
 
     # a share of Q1 needs a threshold core to take it from

@@ -14,8 +14,8 @@ class Writer:
 
 
 def seen_with(q1, sink):
-    return {"xdut.xq1.xq0": [(q1, "slow", 85.0)], "xdut.xsink.xq3": [(sink, "slow", -40.0)],
-            "xdut.xqb0": [(1.4, "fast", -40.0)]}
+    return {"xdut.xstage.xq1.xq0": [(q1, "slow", 85.0)], "xdut.xfollower.xsink.xq3": [(sink, "slow", -40.0)],
+            "xdut.xbias.xqb0": [(1.4, "fast", -40.0)]}
 
 
 def run_closure(monkeypatch, rounds, plates_on=True):
@@ -86,15 +86,15 @@ def test_closure_that_never_holds_fails(monkeypatch):
 # LEAST AND WORST
 @pytest.mark.parametrize("first, second", [(0.52, 0.49), (0.49, 0.52)])
 def test_drawn_least_in_either_order(first, second):
-    seen = {"xdut.xsink.xq0": [(first, "slow", 85.0)], "xdut.xsink.xq1": [(second, "slow", -40.0)],
-            "xdut.xq1.xq0": [(0.7, "slow", 85.0)], "xdut.xsink.xqd0": [(0.0, "tt", 27.0)]}
+    seen = {"xdut.xfollower.xsink.xq0": [(first, "slow", 85.0)], "xdut.xfollower.xsink.xq1": [(second, "slow", -40.0)],
+            "xdut.xstage.xq1.xq0": [(0.7, "slow", 85.0)], "xdut.xfollower.xsink.xqd0": [(0.0, "tt", 27.0)]}
     least = sizing.drawn_least(seen)
     assert least["sink"][0] == 0.49 and least["Q1"][0] == 0.7
 
 
 def test_drawn_least_without_a_group_fails():
     with pytest.raises(solve.SizingError, match="no HBT of sink"):
-        sizing.drawn_least({"xdut.xq1.xq0": [(0.7, "slow", 85.0)]})
+        sizing.drawn_least({"xdut.xstage.xq1.xq0": [(0.7, "slow", 85.0)]})
 
 
 @pytest.mark.parametrize("values, verdict", [((-10.40, -10.01), "meets"), ((-10.01, -10.40), "meets"),

@@ -5,7 +5,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from ishlay import kit, params, rppd
+from ishlay import kit, lna_devices, params, rppd
 from ishlay.sizing import device, model, plates, solve
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -41,7 +41,8 @@ def drawn_vce(netlist_text, corners):
     return seen
 
 
-HEADROOM_DEVICES = {"Q1": r"xdut\.xq1\.xq\d+", "sink": r"xdut\.xsink\.xq\d+"}
+HEADROOM_DEVICES = {"Q1": re.escape(f"xdut.{lna_devices.Q1_PATH}") + r"\.xq\d+",
+                    "sink": re.escape(f"xdut.{lna_devices.SINK_PATH}") + r"\.xq\d+"}
 
 
 def drawn_least(seen):

@@ -178,39 +178,96 @@ def load(path=DATA):
 
 
 # SHUNTS OF THE LNA
-def lna_block(netlist_text):
-    """The joined lines of .subckt lna, its .subckt line first, and the lines outside it, comments left out."""
-    inside, outside, block = [], [], None
+def subcircuits(netlist_text):
+    """Every .subckt of the netlist as name: (ports, lines), and the lines outside them; comments left out and
+    names in lower case."""
+    found, outside, current = {}, [], None
     for line in joined(netlist_text):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
         head = fields[0].lower()
-        if head == ".subckt" and len(fields) > 1 and fields[1].lower() == "lna":
-            block = inside
-        (block if block is not None else outside).append(line)
-        if head == ".ends" and block is not None:
-            block = None
-    if not inside:
+        if head == ".subckt":
+            if current is not None:
+                raise PlatesError(f"the netlist's .subckt {current} has no .ends")
+            if len(fields) < 2:
+                raise PlatesError("a .subckt line with no name")
+            current = fields[1].lower()
+            found[current] = ([f for f in fields[2:] if "=" not in f], [])
+        elif head == ".ends":
+            if current is None:
+                raise PlatesError(".ends outside a .subckt")
+            current = None
+        elif current is not None:
+            found[current][1].append(line)
+        else:
+            outside.append(line)
+    if current is not None:
+        raise PlatesError(f"the netlist's .subckt {current} has no .ends")
+    return found, outside
+
+
+def lna_block(netlist_text):
+    """The lna subcircuit's ports and lines, and the lines outside every subcircuit."""
+    found, outside = subcircuits(netlist_text)
+    if "lna" not in found:
         raise PlatesError("the netlist has no .subckt lna")
-    if block is not None:
-        raise PlatesError("the netlist's .subckt lna has no .ends")
-    return inside, outside
+    return found["lna"], outside
+
+
+def placed_units(netlist_text):
+    """Every cap_cmim line placed under lna at any depth, as (line, top node, bottom node), each node named as
+    seen from lna: a net of lna itself, or the path of instances down to it, such as xbias.pg."""
+    found, outside = subcircuits(netlist_text)
+    if "lna" not in found:
+        raise PlatesError("the netlist has no .subckt lna")
+    if any("cap_cmim" in line.lower().split() for line in outside):
+        raise PlatesError("cap_cmim units outside .subckt lna are not placed")
+    units, visited = [], set()
+
+    def walk(name, nets, prefix, stack):
+        if name in stack:
+            raise PlatesError(f".subckt {name} places itself")
+        visited.add(name)
+        ports, lines = found[name]
+        local = {port.lower(): nets[k] for k, port in enumerate(ports)} if nets is not None else {}
+
+        def net(node):
+            key = node.lower()
+            if key in local:
+                return local[key]
+            return "0" if key == "0" else f"{prefix}{node}"
+        for line in lines:
+            fields = line.split()
+            words = [f.lower() for f in fields]
+            if "cap_cmim" in words:
+                if len(fields) < 4 or words[3] != "cap_cmim":
+                    raise PlatesError(f"an unreadable cap_cmim line {line.strip()!r}")
+                units.append((line, net(fields[1]), net(fields[2])))
+            elif words[0].startswith("x"):
+                positional = [f for f in fields if "=" not in f]
+                cell = positional[-1].lower()
+                if cell in found:
+                    inner = [net(node) for node in positional[1:-1]]
+                    if len(inner) != len(found[cell][0]):
+                        raise PlatesError(f"{fields[0]} joins {len(inner)} nets to the "
+                                          f"{len(found[cell][0])} ports of {cell}")
+                    walk(cell, inner, f"{prefix}{fields[0].lower()}.", stack + (name,))
+
+    walk("lna", None, "", ())
+    unplaced = sorted(name for name, (_, lines) in found.items() if name not in visited
+                      and any("cap_cmim" in line.lower().split() for line in lines))
+    if unplaced:
+        raise PlatesError(f"cap_cmim units in .subckt {', '.join(unplaced)}, which lna does not place")
+    return units
 
 
 def shunts(netlist_text, plates):
-    """Plate capacitance to VSS in fF on every node of the lna subcircuit that a cap_cmim unit touches, VSS left
-    out: the bottom plate's on the unit's second node and the top plate's on its first."""
-    inside, outside = lna_block(netlist_text)
-    if any("cap_cmim" in line.lower().split() for line in outside):
-        raise PlatesError("cap_cmim units outside .subckt lna are not placed")
+    """Plate capacitance to VSS in fF on every node of the lna subcircuit, at any depth, that a cap_cmim unit
+    touches, VSS left out: the bottom plate's on the unit's second node and the top plate's on its first."""
     found, names = {}, {}
-    for line in inside[1:]:
+    for line, top, bottom in placed_units(netlist_text):
         fields = line.split()
-        if "cap_cmim" not in (field.lower() for field in fields):
-            continue
-        if len(fields) < 4 or fields[3].lower() != "cap_cmim":
-            raise PlatesError(f"an unreadable cap_cmim line {line.strip()!r}")
         w, l = unit_size(fields, "the lna netlist")
         inside_unit = ((w <= plates.unit_w_um + 1e-6 and l <= plates.unit_l_um + 1e-6)
                        or (w <= plates.unit_l_um + 1e-6 and l <= plates.unit_w_um + 1e-6))
@@ -218,7 +275,7 @@ def shunts(netlist_text, plates):
             raise PlatesError(f"{fields[0]} of {w:g} x {l:g} um is larger than the extracted unit of "
                               f"{plates.unit_w_um:g} x {plates.unit_l_um:g} um")
         # a smaller unit keeps the full values, an upper bound since the fringe part does not shrink with area
-        for node, ff in ((fields[1], plates.top_ff_per_unit), (fields[2], plates.bottom_ff_per_unit)):
+        for node, ff in ((top, plates.top_ff_per_unit), (bottom, plates.bottom_ff_per_unit)):
             if node.upper() in ("VSS", "0"):
                 continue
             name = names.setdefault(node.lower(), node)
@@ -228,8 +285,7 @@ def shunts(netlist_text, plates):
 
 def lna_pins(netlist_text):
     """The pins of the lna subcircuit in their order."""
-    inside, _ = lna_block(netlist_text)
-    pins = [field for field in inside[0].split()[2:] if "=" not in field]
+    (pins, _), _ = lna_block(netlist_text)
     if len(pins) != len(LNA_PINS):
         raise PlatesError(f"the lna subcircuit has the pins {' '.join(pins)}, not four")
     return pins
@@ -245,7 +301,7 @@ def plate_lines(found, pins, instance="xdut", outer=LNA_PINS):
     for node, ff in found.items():
         target = pin_nodes.get(node.lower(), f"{instance}.{node}")
         if target != "0":
-            lines.append(f"CPLATE_{node} {target} 0 {ff:.6g}f")
+            lines.append(f"CPLATE_{re.sub(r'[^A-Za-z0-9_]', '_', node)} {target} 0 {ff:.6g}f")
     return lines
 
 

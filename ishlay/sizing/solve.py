@@ -3,7 +3,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from ishlay import params, rppd
+from ishlay import lna_devices, params, rppd
 from ishlay.sizing import device, model
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -329,7 +329,17 @@ def parameters(plan, choices):
         "core": {"i_ua": round(plan["i_core_ma"] * 1e3, 3), **{k: core[k] for k in params.LNA_SECTIONS["core"]
                                                                  if k != "i_ua"}},
         "bypass": {"c_pf": bypass["c_pf"], "r_ohm": bypass["r_ohm"]},
-    } | ({"sink_core": sink_values} if "sink_core" in choices else {})
+    } | ({"sink_core": sink_values} if "sink_core" in choices else {}) | power_up(choices)
+
+
+def power_up(choices):
+    """The attempt's power-up network as cells/lna.toml's section, or nothing where the attempt has none."""
+    if "power_up" not in choices:
+        return {}
+    missing = [name for name in params.LNA_SECTIONS["power_up"] if name not in choices["power_up"]]
+    if missing:
+        raise SizingError(f"the attempt's [power_up] needs {', '.join(missing)}")
+    return {"power_up": {name: choices["power_up"][name] for name in params.LNA_SECTIONS["power_up"]}}
 
 
 def write_toml(values, source):
@@ -363,7 +373,8 @@ def drawn_currents(values, write_netlists, primitives, vdd):
     deck = device.kit_header(SECTIONS["tt"], 27.0) + [
         netlist, f"vdd vdd 0 {vdd:g}", "xdut rfin rfout vdd 0 lna", "rsource rfin 0 50", "rload rfout 0 50",
         ".control", "set num_threads=1", "op",
-        "let ic1 = @q.xdut.xq1.xq0.qnpn13g2[ic] + @q.xdut.xq1.xq1.qnpn13g2[ic]", "let ic2 = @q.xdut.xq2.qnpn13g2[ic]",
+        f"let ic1 = {' + '.join(f'@q.xdut.{lna_devices.Q1_PATH}.xq{k}.qnpn13g2[ic]' for k in range(array[0]))}",
+        f"let ic2 = @q.xdut.{lna_devices.Q2_PATH}.qnpn13g2[ic]",
         "echo drawn $&ic1 $&ic2", ".endc", ".end", ""]
     text = device.run_kit_deck(deck)
     found = re.search(r"^drawn (\S+) (\S+)$", text, re.M)

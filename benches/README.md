@@ -12,11 +12,11 @@ ngspice decks with a title line and their scripts, one bench of the plan at a ti
 | sp | sp.sp (deck bench of signoff) with sp_figures.py as its post script | sp.s11_max_db, sp.s21_min_db, sp.s12_max_db, sp.s22_max_db (worst point from 1 to 6 GHz), sp.mu_min (least Edwards-Sinsky mu from 0.1 to 20 GHz) |
 | noise | noise.sp (deck bench of signoff) | noise.nf_max_db (worst point from 1 to 6 GHz, from a 50 ohm source at 290 K) |
 | ip3 | ip3.sp (deck bench of signoff) with ip3_figures.py as its post script | ip3.iip3_min_dbm (least IIP3 of the tone pairs 1.0, 3.5 and 6.0 GHz, 10 MHz apart, from the lower of two levels, with the IM3 slope between them checked); every LNA simulation runs at reltol 1e-5 (signoff/lna.toml, [spice]), and tests/test_ip3_deck.py holds the deck to a cubic of known IIP3 there |
-| startup | startup.sp (deck bench of signoff), written by write_startup.py from cells/lna.spice | startup.settle_error_pct (largest deviation of a branch current 20 us after a 10 ns and a 100 us VDD ramp from its op value), startup.mos_vmax_v (largest voltage between two terminals of every sg13_lv device over both ramps) |
+| startup | startup.sp (deck bench of signoff), written by write_startup.py from cells/lna.spice; trapezoidal integration, written out | startup.settle_error_pct (largest deviation of a branch current 20 us after a 10 ns and a 100 us VDD ramp from its op value), startup.mos_vmax_v (largest voltage between two terminals of every sg13_lv device over both ramps), startup.latch_error_pct (the same deviation 20 us after the release of every PMOS gate line held 1 us at VDD and at VDD - 1.5 V, 100 where a held line strays more than 50 mV from its level) |
 | lead, lead_noise, lead_ip3 | lead.sp, lead_noise.sp, lead_ip3.sp (deck benches of signoff), written by write_lead.py from sp.sp, noise.sp and ip3.sp with 1 nH and 0.1 ohm on the VDD pin; post scripts as the plain benches | lead.s11_max_db, lead.s21_min_db, lead.mu_min, lead_noise.nf_max_db, lead_ip3.iip3_min_dbm |
 | p1db | p1db.sp (deck bench of signoff) with p1db_figures.py as its post script | p1db.ip1db_min_dbm (least input 1 dB compression point of 1.0, 3.5 and 6.0 GHz) |
 | mc_table | mc_table.py (own script, `make mc`), reads spec/values.csv of a Monte Carlo run | yield and worst sample of every row with samples, written into doc/lna.rst |
-| attempt_summary | attempt_summary.py (own script, `make attempt`), reads the signoff sim folders of one sizing attempt | the worst figure of every binding row and where it fell |
+| attempt_summary | attempt_summary.py (own script, `make attempt`), reads the signoff sim folders of one sizing attempt | the worst figure of every binding row and where it fell; with `--devices` (`make attempt BENCHES=startup`) each lv MOS's largest voltage during the startup ramps |
 | ground_lead | ground_lead.py (own script, `make ground-lead`), the sp bench with an inductance and 0.1 ohm between the LNA's VSS pin and ground | mu_min with 1 nH and the largest inductance that keeps mu >= 1 at five corners, vss_lead_max_ph |
 | rppd_mismatch | rppd_mismatch.py (own script, not a signoff bench) | samples, mean_ohm, sigma_pct of one rppd segment over the kit's mismatch library |
 | strip | strip.sp (deck bench of signoff), its length in cells/strip_params.spice; strip_z0.py (own script, `make strip-z0`) runs it on the extracted netlist of a signoff run; strip_field.py (own script, field solution of the cross-section) | strip.c_ff_per_um; c_ff_per_um, l_ph_per_um and z0_ohm of strip_z0.py; c_ff_per_um, l_ph_per_um, z0_ohm and er_eff of strip_field.py |
