@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT))
 from ishlay import lna_devices  # noqa: E402
 
 DECK = ROOT / "benches" / "startup.sp"
-LATCH_DECK = ROOT / "benches" / "latch.sp"
 TITLE = ("startup bench: VDD ramps from 0 V in 10 ns and in 100 us with no node guesses, the branch currents against "
          "the operating point and the largest voltage across every lv MOS")
 LATCH_TITLE = ("latch bench: every PMOS gate line held at VDD and at 1.5 V below it with VDD full, then let go, the "

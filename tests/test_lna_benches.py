@@ -562,3 +562,19 @@ def test_startup_check_without_the_latch_deck_fails(tmp_path):
     result = run([sys.executable, "benches/write_startup.py", "--netlist", str(STARTUP_STANDIN), "--out", str(deck),
                   "--check"])
     assert result.returncode == 2 and "latch.sp: not readable" in result.stderr
+
+
+@pytest.mark.parametrize("level, held", [(2.46, True), (2.44, False)])
+def test_forced_off_line_just_inside_and_past_50_mv(tmp_path, level, held):
+    """A source of 10 mohm against the closed switch's 100 mohm to VDD (2.5 V) holds the gate line at about
+    level + (2.5 - level) / 11: 2.4636 V, 36 mV from VDD, is held, and 2.4455 V, 55 mV from it, is not."""
+    case = tmp_path / "case.spice"
+    case.write_text(STARTUP_STANDIN.read_text().replace(
+        "XMP VSS VSS VDD VDD", f"VHOLD hold VSS {level}\nRHOLD hold pg 0.01\nXMP VSS VSS VDD VDD"))
+    assert run([sys.executable, "benches/write_startup.py", "--netlist", str(case), "--out",
+                str(tmp_path / "startup.sp")]).returncode == 0
+    output = ngspice(tmp_path / "run", tmp_path / "latch.sp", case)
+    found = float(re.search(r"^state off gate xdut\.xbias\.pg held (\S+)$", output, re.M)[1])
+    assert found == pytest.approx(level + (2.5 - level) / 11, abs=2e-3)
+    missed = re.search(r"^state off gate xdut\.xbias\.pg not held$", output, re.M) is not None
+    assert missed is not held
