@@ -1196,11 +1196,18 @@ also runs the strap resistance check of the hbt_array (``make straps``).
   label on the Metal1 text purpose (8/25, the only Metal1 label layer that
   the kit's LVS reads) lies on the Metal1 connected to it, also where that
   Metal1 runs beyond the Activ. The guard ring is checked with the
-  hbt_array placed inside it (``--with``).
+  hbt_array placed inside it (``--with``). A call can also name rings that
+  parts of a block need of their own (``--require NAME=CELL``). For each,
+  the innermost ring that encloses every device in the placements of CELL, at
+  any depth, and no other device is reported, and ``*`` stands for every
+  device. A CELL that is not placed is an error, so a single outer ring can
+  no longer stand in for a deleted inner one.
 - The latch-up check requires every part of an N+ area outside a well to lie
   within the kit's LU.b distance (20 um) of a substrate tie. A tie is a
-  ptap with a contact wholly inside it and Metal1 over that contact. The
-  kit's deck accepts an N+ area that reaches the zone anywhere, so this check
+  ptap with a contact wholly inside it and Metal1 over that contact. A
+  contact only partly on a ptap is not counted, and the message names it,
+  because such a contact breaks Cnt.c or crosses the edge of the pSD or an
+  NWell. The kit's deck accepts an N+ area that reaches the zone anywhere, so this check
   is the stricter one. The reach is a 256-sided polygon whose vertices lie on
   or inside the circle, so the check can flag a corner up to 1.6 nm plus
   1.5 database units inside the circle, never one outside it.
@@ -1209,8 +1216,10 @@ also runs the strap resistance check of the hbt_array (``make straps``).
   to Metal5 wider than 0.39 um, each over a parallel run above 1 um, 0.6 um
   on Metal1 to Metal5 where width and run both pass 10 um, and 5 um beside
   TopMetal2 wider than 5 um over a run above 50 um). A run is the length
-  over which the wide part of one edge faces the other edge. The wide parts
-  are found on an eightfold grid, so a slanted line is lost only when it is
+  over which the wide part of one edge faces the other edge. The wide part's
+  edges are projected onto the line's edge, so a narrow arm in line with a
+  wide line adds nothing to the run. The wide parts are found on an
+  eightfold grid, so a slanted line is lost only when it is
   less than about 0.1 database units wider than its limit.
 
 On the built cells other than the cmim_array no wide line comes within these
@@ -1218,11 +1227,21 @@ spaces of a neighbour over a long run, so the wide-line check passes there
 without coming near its limits. Its limits are exercised by the drawn cases of
 its tests. The bottom plates of the cmim_array stand exactly at the Mn.f space.
 
-The checks have one listed miss each (a strict xfail test and a row in
-signoff/pending). The ring check passes a ring contacted on one side only,
-the latch-up check flags a legal corner 0.5 nm inside the circle between two
-vertices of its reach, and the wide-line check loses a slanted line 0.06 nm
-wider than its limit.
+The checks have listed misses (a strict xfail test and a row in
+signoff/pending each). The ring check passes a ring contacted on one side
+only. The latch-up check flags a legal corner 0.5 nm inside the circle
+between two vertices of its reach, and it refuses a tie whose contact lies
+only partly on the ptap although the kit's deck passes such a case. The
+wide-line check loses a slanted line 0.06 nm wider than its limit.
+
+A seeded draw of 430 layouts near the checks' limits (seed 20261224, against
+a brute-force reference and the kit's deck) left two cases, which are drawn
+cases of the tests now. The wide-line check failed a run of exactly 1000 nm
+beside a wide line with a narrow arm in line with it, because the wide part
+was grown by two units in every direction and so reached 0.25 nm into the
+arm. It now projects the wide part's edges instead, and the same cases at
+1005 nm still fail. The latch-up case of a contact half on the tie is the
+listed miss above.
 
 Results
 -------

@@ -129,6 +129,45 @@ def test_contact_inside_butted_tie_counts(tmp_path):
     assert problems(tmp_path, activ=[(1000, 0, 2000, 1000)], contact=(900, 420, 1060, 580)) == []
 
 
+# CONTACT HALF ON THE TIE
+# Half of the contact lands on the tie's Activ and half beyond its edge, inside the pSD. Such a contact breaks the
+# kit's Cnt.c as the rule is written, and the check refuses it as a tie and says so.
+HALF_ON_TIE = (920, 420, 1080, 580)
+N_PLUS_6_UM = [(6000, 0, 7000, 1000)]
+NSD_6_UM = [(latchup_cases.NSD, (5900, -100, 7100, 1100))]
+PARTIAL_NOTE = "1 contacts only partly on a ptap are not counted as ties"
+
+
+def test_contact_half_on_the_tie_is_refused_with_its_reason(tmp_path):
+    path = latchup_cases.draw(tmp_path / "half.gds", n_plus=N_PLUS_6_UM, contact=HALF_ON_TIE, more=NSD_6_UM)
+    found, facts = latchup.check(path)
+    assert found == [f"1 N+ areas and no substrate tie (a contact inside a ptap, under Metal1), and {PARTIAL_NOTE}"]
+    assert facts["partial_contacts"] == 1 and facts["ties"] == 0
+
+
+@pytest.mark.parametrize("left, partial", [(840, 0), (841, 1)])
+def test_contact_at_the_tie_edge(tmp_path, left, partial):
+    # the contact is 160 nm wide, so from x = 840 nm its right edge lies on the Activ edge at 1000 nm
+    found, facts = latchup.check(latchup_cases.draw(tmp_path / "edge.gds", n_plus=N_PLUS_6_UM,
+                                                    contact=(left, 420, left + 160, 580)))
+    assert bool(found) == bool(partial) and facts["partial_contacts"] == partial
+
+
+def test_far_n_plus_beside_a_contact_half_on_its_tie_names_the_contact(tmp_path):
+    # a whole tie 30 um off carries the check, the contact half on the tie at the origin does not
+    far_tie = [(latchup_cases.ACTIV, (-31000, 0, -30000, 1000)), (latchup_cases.PSD, (-31100, -100, -29900, 1100)),
+               (latchup_cases.CONT, (-30580, 420, -30420, 580)), (latchup_cases.METAL1, (-30630, 370, -30370, 630))]
+    found = problems(tmp_path, n_plus=N_PLUS_6_UM, contact=HALF_ON_TIE, more=far_tie)
+    assert len(found) == 1 and "more than 20 um" in found[0] and found[0].endswith(PARTIAL_NOTE)
+
+
+@pytest.mark.xfail(strict=True, reason="known miss: a contact only partly on the ptap is not counted as a tie, "
+                   "though its part on the p+ diffusion ties the substrate and the kit's deck passes the case; "
+                   "such a contact breaks the kit's 0.07 um Activ enclosure of a contact")
+def test_contact_half_on_the_tie_counts(tmp_path):
+    assert problems(tmp_path, n_plus=N_PLUS_6_UM, contact=HALF_ON_TIE, more=NSD_6_UM) == []
+
+
 # NOTHING TO JUDGE
 def test_layout_without_n_plus_fails_unless_told(tmp_path):
     path = latchup_cases.draw(tmp_path / "tie.gds")

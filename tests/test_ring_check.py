@@ -5,6 +5,7 @@ import klayout.db as kdb
 import pytest
 
 from ishlay.checks import ring
+from ishlay.checks.common import LayoutError
 from ishlay.layout import pcell
 from tests.cases import ring_cases
 from tests.cases.ring_cases import Case, tap_ring
@@ -248,3 +249,109 @@ def test_ring_too_small_for_its_width_fails(tmp_path):
     result = run([sys.executable, "layout/guard_ring.py", "--build", str(tmp_path), "--inner-um", "1", "1"])
     assert result.returncode != 0 and "too small" in result.stderr
     assert not (tmp_path / "gds" / "guard_ring.gds").exists()
+
+
+# REQUIRED RINGS
+Q1 = "q1=hbt_array"
+INNER_BOX, OUTER_BOX = "(2,1;8,5) um", "(-5,-5;25,11) um"
+
+
+def test_block_with_inner_and_outer_rings_passes(tmp_path):
+    found, facts = ring.check(ring_cases.block(tmp_path / "block.gds"), require=[Q1])
+    assert found == [] and facts["q1 (hbt_array) in ring"] == INNER_BOX
+
+
+def test_outer_ring_alone_does_not_meet_the_inner_requirement(tmp_path):
+    # the check without requirements passes the block, so a deleted inner ring shows only through --require
+    path = ring_cases.block(tmp_path / "block.gds", rings=["outer"])
+    assert problems(path) == []
+    assert problems(path, require=[Q1]) == [
+        f"no ring of its own around q1 (hbt_array): the innermost ring around it, inside {OUTER_BOX}, also "
+        "encloses 1 other device shapes, first at 15.035,2.45 um"]
+
+
+def test_inner_ring_around_the_other_device_too_fails(tmp_path):
+    found = problems(ring_cases.block(tmp_path / "block.gds", rings=["wide", "outer"]), require=[Q1])
+    assert len(found) == 1 and "inside (2,1;18,5) um, also encloses 1 other device shapes" in found[0]
+
+
+@pytest.mark.parametrize("wanted", [[Q1, "all=*"], ["all=*", Q1]])
+@pytest.mark.parametrize("order", [["middle", "inner", "outer"], ["outer", "inner", "middle"]])
+def test_innermost_own_ring_is_reported_in_either_order(tmp_path, order, wanted):
+    found, facts = ring.check(ring_cases.block(tmp_path / "block.gds", rings=order), require=wanted)
+    assert found == []
+    assert facts["q1 (hbt_array) in ring"] == INNER_BOX and facts["all (*) in ring"] == OUTER_BOX
+
+
+@pytest.mark.parametrize("rings, fails", [(["inner", "outer"], False), (["outer"], True)])
+def test_placement_below_another_cell_is_found(tmp_path, rings, fails):
+    path = ring_cases.block(tmp_path / "block.gds", rings=rings, wrapped=True)
+    assert bool(problems(path, require=[Q1])) == fails
+
+
+def test_cell_that_draws_its_own_ring_passes(tmp_path):
+    path = ring_cases.block(tmp_path / "block.gds", rings=["outer"], own_ring=True, name="hbt_mirror")
+    found, facts = ring.check(path, require=["sink=hbt_mirror"])
+    assert found == [] and facts["sink (hbt_mirror) in ring"] == "(3,1;5.07,3.9) um"
+
+
+def test_second_placement_outside_the_inner_ring_fails(tmp_path):
+    path = ring_cases.block(tmp_path / "block.gds", placements=[ring_cases.PLACEMENT, (12000, -3000)])
+    found = problems(path, require=[Q1])
+    assert len(found) == 1 and f"inside {OUTER_BOX}, also encloses 1 other" in found[0]
+
+
+@pytest.mark.parametrize("wanted", [Q1, "all=*"])
+def test_placement_beyond_every_ring_fails(tmp_path, wanted):
+    path = ring_cases.block(tmp_path / "block.gds", placements=[ring_cases.PLACEMENT, (30000, 2000)])
+    found = problems(path, require=[wanted])
+    assert any("no closed ptap ring encloses all of its" in problem for problem in found)
+
+
+def test_every_device_requirement_takes_the_outer_ring(tmp_path):
+    found, facts = ring.check(ring_cases.block(tmp_path / "block.gds"), require=["all=*"])
+    assert found == [] and facts["all (*) in ring"] == OUTER_BOX
+
+
+def test_placement_without_a_device_fails(tmp_path):
+    case = Case()
+    empty = case.child("hbt_array")
+    empty.box(ring_cases.METAL1, 0, 0, 1000, 1000)
+    case.place(empty, *ring_cases.PLACEMENT)
+    tap_ring(case, *ring_cases.BLOCK_RINGS["inner"])
+    tap_ring(case, *ring_cases.BLOCK_RINGS["outer"])
+    case.text("VSS", ring_cases.METAL1_TEXT, -3000, -5250)
+    case.emitter(*ring_cases.OTHER)
+    found = problems(case.write(tmp_path / "empty.gds"), require=[Q1])
+    assert found == ["no ring of its own around q1 (hbt_array): its placements hold no device shape, "
+                     "so no ring is judged"]
+
+
+@pytest.mark.parametrize("texts, message", [
+    (["q1=absent"], "no cell absent is placed in case"),
+    (["q1=case"], "no cell case is placed in case"),
+    (["q1"], "is not NAME=CELL"), (["=hbt_array"], "is not NAME=CELL"), (["q1="], "is not NAME=CELL"),
+    ([Q1, "q1=hbt_mirror"], "q1 is given twice")])
+def test_bad_requirement_is_an_error(tmp_path, texts, message):
+    path = ring_cases.block(tmp_path / "block.gds")
+    with pytest.raises(LayoutError, match=message):
+        ring.check(path, require=texts)
+    assert ring.main([str(path)] + [f"--require={text}" for text in texts]) == 2
+
+
+def test_cell_in_the_file_but_not_placed_is_an_error(tmp_path):
+    path = ring_cases.block(tmp_path / "block.gds", placements=[])
+    assert problems(path, cell_name="case") == []
+    with pytest.raises(LayoutError, match="no cell hbt_array is placed in case"):
+        ring.check(path, cell_name="case", require=[Q1])
+    assert ring.main([str(path), "--cell", "case", "--require", Q1]) == 2
+
+
+def test_command_line_names_each_required_ring(tmp_path):
+    path = ring_cases.block(tmp_path / "block.gds")
+    result = run([sys.executable, "-m", "ishlay.checks.ring", str(path), "--require", Q1, "--require", "all=*"])
+    assert result.returncode == 0, result.stdout
+    assert f"q1 (hbt_array) in ring {INNER_BOX}" in result.stdout and f"all (*) in ring {OUTER_BOX}" in result.stdout
+    alone = ring_cases.block(tmp_path / "alone.gds", rings=["outer"])
+    result = run([sys.executable, "-m", "ishlay.checks.ring", str(alone), "--require", Q1])
+    assert result.returncode == 1 and "ring check: no ring of its own around q1 (hbt_array)" in result.stdout

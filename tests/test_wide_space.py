@@ -46,6 +46,25 @@ def test_metal2_beside_line_at_the_width_limit_passes(tmp_path):
     assert problems(drawn(tmp_path, cases.beside("Metal2", 0.39, 2.0, 0.22))) == []
 
 
+# ARMS IN LINE
+# A narrow arm in line with a wide line's edge, the neighbour's space below the wide-line space and at or above
+# the plain one; the run beside the wide part alone counts.
+ARMS = [("Metal3", 0.39, 0.235), ("Metal1", 0.16, 0.215), ("Metal3", 0, 0.235)]
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+@pytest.mark.parametrize("layer, arm, space", ARMS)
+def test_narrow_arm_in_line_adds_no_run(tmp_path, layer, arm, space, mirrored):
+    assert problems(drawn(tmp_path, cases.arm_in_line(layer, 1.0, arm, space, mirrored))) == []
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+@pytest.mark.parametrize("layer, arm, space", ARMS)
+def test_run_just_past_one_um_beside_a_line_with_an_arm_fails(tmp_path, layer, arm, space, mirrored):
+    found = problems(drawn(tmp_path, cases.arm_in_line(layer, 1.005, arm, space, mirrored)))
+    assert len(found) == 1 and f"smallest {space:g} um" in found[0]
+
+
 # VERY WIDE LINES
 @pytest.mark.parametrize("layer", METALS)
 @pytest.mark.parametrize("space, fails", [(0.55, True), (0.6, False)])

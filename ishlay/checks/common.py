@@ -77,29 +77,39 @@ def load(path, cell_name=None, placed=()):
     return layout, top
 
 
-def region(layout, cell, spec):
-    """Merged, flattened shapes of one GDS layer; empty where the layout lacks the layer."""
+def region(layout, cell, spec, select=None):
+    """Merged, flattened shapes of one GDS layer; empty where the layout lacks the layer.
+
+    select, when given, is called with the shape iterator to narrow the cells that it reads.
+    """
     index = layout.find_layer(*spec)
     if index is None:
         return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+    shapes = cell.begin_shapes_rec(index)
+    if select:
+        select(shapes)
+    return kdb.Region(shapes).merged()
 
 
 # COMMAND LINE
-def main(label, check, description, argv=None, options=()):
+def main(label, check, description, argv=None, options=(), repeated=()):
     """Command line of a check: exit 0 on a pass, 1 on a failure, 2 when the check can't run.
 
-    options holds (flag, keyword, help) of on/off switches passed to the check as keywords.
+    options holds (flag, keyword, help) of on/off switches passed to the check as keywords, repeated holds
+    (flag, keyword, metavar, help) of options that may be given several times, passed as a tuple of their values.
     """
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("gds")
     parser.add_argument("--cell")
     for flag, keyword, text in options:
         parser.add_argument(flag, dest=keyword, action="store_true", help=text)
+    for flag, keyword, metavar, text in repeated:
+        parser.add_argument(flag, dest=keyword, action="append", default=[], metavar=metavar, help=text)
     parser.add_argument("--with", dest="placed", action="append", default=[], metavar="GDS",
                         help="a layout placed at its origin beside the checked cell, checked together with it")
     args = parser.parse_args(argv)
     keywords = {keyword: getattr(args, keyword) for _, keyword, _ in options}
+    keywords.update((keyword, tuple(getattr(args, keyword))) for _, keyword, _, _ in repeated)
     try:
         kit.kit_root()
         problems, facts = check(args.gds, args.cell, placed=tuple(args.placed), **keywords)

@@ -19,13 +19,24 @@ def reach(radius):
     return kdb.Polygon(points)
 
 
-def ties(layout, cell):
-    """ptap areas with a contact wholly inside them and Metal1 over that contact."""
+def _ptap_and_contacts(layout, cell):
     activ, psd, nwell = (_region(layout, cell, layer(name)) for name in ("Activ", "pSD", "NWell"))
     cont, metal1 = _region(layout, cell, layer("Cont")), _region(layout, cell, layer("Metal1"))
-    ptap = ((activ & psd) - nwell).merged()
-    contacts = cont.inside(ptap).inside(metal1)
-    return ptap.interacting(contacts)
+    return ((activ & psd) - nwell).merged(), cont.inside(metal1)
+
+
+def ties(layout, cell):
+    """ptap areas with a contact wholly inside them and Metal1 over that contact."""
+    ptap, contacts = _ptap_and_contacts(layout, cell)
+    return ptap.interacting(contacts.inside(ptap))
+
+
+def partial_contacts(layout, cell):
+    """Contacts under Metal1 that overlap a ptap without lying wholly inside it."""
+    # Part of such a contact lies off the Activ, where it breaks Cnt.c, or off the pSD or in an NWell. The kit's
+    # deck misses Cnt.c on a contact that straddles the Activ edge, so the check refuses it as a tie, on the safe side.
+    ptap, contacts = _ptap_and_contacts(layout, cell)
+    return contacts.overlapping(ptap).not_inside(ptap)
 
 
 def check(path, cell_name=None, placed=(), no_n_plus=False):
@@ -37,13 +48,15 @@ def check(path, cell_name=None, placed=(), no_n_plus=False):
     # N+ as the kit's deck derives it
     n_plus = (activ - (psd + nsd_block)) - nwell
     tied = ties(layout, cell)
-    facts = {"n_plus_shapes": n_plus.count(), "ties": tied.count()}
+    partial = partial_contacts(layout, cell).count()
+    facts = {"n_plus_shapes": n_plus.count(), "ties": tied.count(), "partial_contacts": partial}
+    note = f", and {partial} contacts only partly on a ptap are not counted as ties" if partial else ""
     if n_plus.is_empty():
         if no_n_plus:
             return [], facts
         return ["no N+ area in the layout, so nothing is judged (a cell without N+ says --no-n-plus)"], facts
     if tied.is_empty():
-        return [f"{n_plus.count()} N+ areas and no substrate tie (a contact inside a ptap, under Metal1)"], facts
+        return [f"{n_plus.count()} N+ areas and no substrate tie (a contact inside a ptap, under Metal1){note}"], facts
     covered = tied.minkowski_sum(reach(nm_to_dbu(layout, distance_nm))).merged()
     far = (n_plus - covered).merged()
     if far.is_empty():
@@ -52,7 +65,7 @@ def check(path, cell_name=None, placed=(), no_n_plus=False):
     facts["far_area_um2"] = round(far.area() * layout.dbu ** 2, 6)
     return [f"{far.count()} parts of N+ lie more than {distance_nm / 1000:g} um from a substrate tie, "
             f"within ({box.left * layout.dbu:g}, {box.bottom * layout.dbu:g}; "
-            f"{box.right * layout.dbu:g}, {box.top * layout.dbu:g}) um"], facts
+            f"{box.right * layout.dbu:g}, {box.top * layout.dbu:g}) um{note}"], facts
 
 
 def main(argv=None):

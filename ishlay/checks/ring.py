@@ -2,9 +2,11 @@ import sys
 
 import klayout.db as kdb
 
-from ishlay.checks.common import layer, load, main as run_check, region as _region
+from ishlay.checks.common import LayoutError, layer, load, main as run_check, region as _region
 
-DESCRIPTION = "Finds the closed ptap guard ring of a layout and checks that it encloses every device."
+DESCRIPTION = ("Finds the closed ptap guard ring of a layout and checks that it encloses every device, and that each "
+               "required ring encloses the devices of its cell and no other.")
+EVERY_DEVICE = "*"
 
 # Markers of the kit's device PCells that the project uses: npn13G2 (emitter window and TRANS), MOS
 # gates on Activ, rppd, rhigh and rsil bodies (PolyRes, and RES for rsil), cap_cmim plates (MIM).
@@ -30,11 +32,12 @@ def _labels(layout, cell, name):
     return points
 
 
-def devices(layout, cell):
-    activ = _region(layout, cell, layer("Activ"))
-    found = _region(layout, cell, layer("GatPoly")) & activ
+def devices(layout, cell, select=None):
+    """Device shapes of the cell; select narrows the cells read, as in common.region."""
+    activ = _region(layout, cell, layer("Activ"), select)
+    found = _region(layout, cell, layer("GatPoly"), select) & activ
     for name in DEVICE_LAYERS:
-        found += _region(layout, cell, layer(name))
+        found += _region(layout, cell, layer(name), select)
     return found.merged()
 
 
@@ -67,15 +70,95 @@ def _labelled(ring, points):
                for p in points)
 
 
-def check(path, cell_name=None, net="VSS", placed=(), no_devices=False):
-    """Returns (problems, facts); the layout passes when problems is empty."""
+# REQUIRED RINGS
+def requirements(texts):
+    """(name, cell) of each NAME=CELL text."""
+    found = []
+    for text in texts:
+        name, sign, cell_name = (part.strip() for part in text.partition("="))
+        if not sign or not name or not cell_name:
+            raise LayoutError(f"requirement {text!r} is not NAME=CELL")
+        if name in (known for known, _ in found):
+            raise LayoutError(f"requirement {name} is given twice")
+        found.append((name, cell_name))
+    return found
+
+
+def placed_devices(layout, cell, cell_name, path):
+    """Device shapes that lie in placements of the named cell, and those outside them."""
+    if cell_name == EVERY_DEVICE:
+        return devices(layout, cell), kdb.Region()
+    target = layout.cell(cell_name)
+    if target is None or target.cell_index() not in cell.called_cells():
+        raise LayoutError(f"{path}: no cell {cell_name} is placed in {cell.name}")
+
+    # The iterator reads the target and everything below it, and leaves out the rest of the top.
+    def within(shapes):
+        shapes.unselect_cells([cell.cell_index()])
+        shapes.select_cells([target.cell_index()])
+
+    inside = devices(layout, cell, within)
+    beside = devices(layout, cell, lambda shapes: shapes.unselect_cells([target.cell_index()]))
+    # a gate of polysilicon inside the placement over Activ outside it belongs to neither, so it counts as outside
+    outside = (beside + (devices(layout, cell) - inside)).merged()
+    return inside, outside
+
+
+def _innermost(found):
+    def rank(ring):
+        box = ring["inside"].bbox()
+        return ring["inside"].area(), box.left, box.bottom, box.right, box.top, ring["contacts"]
+
+    return min(found, key=rank)
+
+
+def _um(layout, box):
+    return f"{box.to_dtype(layout.dbu)} um"
+
+
+def own_ring(layout, found, name, cell_name, inside, outside):
+    """(ring, problem) of one requirement; ring is None when it is not met."""
+    title = f"no ring of its own around {name} ({cell_name})"
+    if inside.is_empty():
+        return None, f"{title}: its placements hold no device shape, so no ring is judged"
+    enclosing = [ring for ring in found if (inside - ring["inside"]).is_empty()]
+    if not enclosing:
+        return None, (f"{title}: no closed ptap ring encloses all of its {inside.count()} device shapes "
+                      f"within {_um(layout, inside.bbox())}")
+    own = [ring for ring in enclosing if outside.overlapping(ring["inside"]).is_empty()]
+    if own:
+        return _innermost(own), None
+    nearest = _innermost(enclosing)
+    others = outside.overlapping(nearest["inside"])
+    first = min((polygon.bbox() for polygon in others.each()), key=lambda box: (box.left, box.bottom))
+    return None, (f"{title}: the innermost ring around it, inside {_um(layout, nearest['inside'].bbox())}, also "
+                  f"encloses {others.count()} other device shapes, first at {first.center().to_dtype(layout.dbu)} um")
+
+
+# CHECK
+def check(path, cell_name=None, net="VSS", placed=(), no_devices=False, require=()):
+    """Returns (problems, facts); the layout passes when problems is empty.
+
+    require holds NAME=CELL texts, each asking for a ring of its own around the placements of CELL.
+    """
+    wanted = requirements(require)
     layout, cell = load(path, cell_name, placed)
+    split = {name: placed_devices(layout, cell, target, path) for name, target in wanted}
     marked = devices(layout, cell)
     found = rings(layout, cell)
     points = _labels(layout, cell, net)
     problems, facts = [], {"rings": len(found), "devices": marked.count()}
     if marked.is_empty() and not no_devices:
         problems.append("no device in the layout, so the ring encloses nothing (a ring alone says --no-devices)")
+
+    # required rings
+    for name, target in wanted:
+        ring, problem = own_ring(layout, found, name, target, *split[name])
+        if ring:
+            facts[f"{name} ({target}) in ring"] = _um(layout, ring["inside"].bbox())
+        else:
+            problems.append(problem)
+
     if not found:
         problems.append("no closed ptap ring under closed Metal1 with contacts")
         return problems, facts
@@ -102,7 +185,10 @@ def check(path, cell_name=None, net="VSS", placed=(), no_devices=False):
 
 def main(argv=None):
     return run_check("ring check", check, DESCRIPTION, argv,
-                     options=[("--no-devices", "no_devices", "the layout is a ring alone, with no device")])
+                     options=[("--no-devices", "no_devices", "the layout is a ring alone, with no device")],
+                     repeated=[("--require", "require", "NAME=CELL",
+                                "a ring of its own around every device in placements of CELL (at any depth) and "
+                                f"around no other device; CELL {EVERY_DEVICE} means every device")])
 
 
 if __name__ == "__main__":

@@ -11,6 +11,10 @@ DESCRIPTION = "Checks the larger space that the kit asks for beside wide metal l
 # a slanted line a fraction of a database unit past its threshold does not vanish on the grid.
 SCALE = 8
 
+# Shrinking and growing moves a slanted edge by a unit or so, so an edge of the wide part counts as lying along a
+# line's edge when it is within two units of it.
+SLACK = 2
+
 
 # MEASURES
 def _wide_part(region, width):
@@ -20,26 +24,44 @@ def _wide_part(region, width):
     return region.sized(-half).sized(half)
 
 
-def _run(part, other):
-    # other edge projected onto part
-    length = part.length()
-    if length == 0:
-        return 0.0
-
-    def along(point):
-        return ((point.x - part.p1.x) * part.dx() + (point.y - part.p1.y) * part.dy()) / length
-
-    low, high = sorted((along(other.p1), along(other.p2)))
-    return max(0.0, min(high, length) - max(low, 0.0))
+def _along(edge, point):
+    return ((point.x - edge.p1.x) * edge.dx() + (point.y - edge.p1.y) * edge.dy()) / edge.length()
 
 
-def _wide_run(pair, wide_zone):
+def _stretches(edge, wide_edges):
+    """Intervals of the edge, as distances from its start, that run along an edge of the wide part."""
+    # An edge of the wide part counts where both its ends lie within SLACK of the edge's line. It is projected
+    # onto the edge rather than grown, because growing would also lengthen it into a narrow arm in line with it.
+    near = wide_edges.interacting(kdb.Region(edge.bbox().enlarged(SLACK, SLACK)))
+    intervals = []
+    for part in near.each():
+        if max(abs(edge.distance(part.p1)), abs(edge.distance(part.p2))) > SLACK:
+            continue
+        low, high = sorted((_along(edge, part.p1), _along(edge, part.p2)))
+        low, high = max(low, 0.0), min(high, edge.length())
+        if high > low:
+            intervals.append([low, high])
+
+    # pieces that touch are one stretch
+    merged = []
+    for low, high in sorted(intervals):
+        if merged and low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    return merged
+
+
+def _wide_run(pair, wide_edges):
     best = 0.0
 
-    # wide stretch of either edge
+    # wide stretch of either edge beside the other edge
     for edge, other in ((pair.first, pair.second), (pair.second, pair.first)):
-        for part in (kdb.Edges(edge) & wide_zone).each():
-            best = max(best, _run(part, other))
+        if edge.length() == 0:
+            continue
+        beside = sorted((_along(edge, other.p1), _along(edge, other.p2)))
+        for low, high in _stretches(edge, wide_edges):
+            best = max(best, min(high, beside[1]) - max(low, beside[0]))
     return best
 
 
@@ -52,14 +74,13 @@ def violations(region, width, run, space):
     wide = _wide_part(scaled, SCALE * width)
     if wide.is_empty():
         return []
-    # Shrinking and growing moves a slanted edge by a unit or so, so the wide part is taken with two units to spare.
-    wide_zone = wide.sized(2)
+    wide_edges = wide.edges()
 
     # Projection metrics measure only edges that face each other, which is what a parallel run means.
     pairs = scaled.space_check(SCALE * space, False, kdb.Region.Projection)
     found = []
     for pair in pairs.each():
-        if _wide_run(pair, wide_zone) > SCALE * run:
+        if _wide_run(pair, wide_edges) > SCALE * run:
             centre = pair.bbox().center()
             found.append((pair.distance() / SCALE, kdb.DPoint(centre.x / SCALE, centre.y / SCALE)))
     return found

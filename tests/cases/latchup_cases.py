@@ -1,12 +1,15 @@
 """Small layouts for the latch-up check: a 1 um tie at the origin and N+ boxes around it, in nm."""
 import klayout.db as kdb
 
-ACTIV, PSD, NSD_BLOCK, NWELL, CONT, METAL1 = (1, 0), (14, 0), (7, 21), (31, 0), (6, 0), (8, 0)
+ACTIV, PSD, NSD, NSD_BLOCK, NWELL, CONT, METAL1 = (1, 0), (14, 0), (7, 0), (7, 21), (31, 0), (6, 0), (8, 0)
 TIE_CONTACT = (420, 420, 580, 580)
 
 
-def draw(path, n_plus=(), contact=TIE_CONTACT, metal=True, nwell=(), blocked=(), activ=(), dbu=0.001):
-    """n_plus, nwell, blocked and extra activ are boxes (x0, y0, x1, y1) in nm; the tie spans (0, 0; 1000, 1000)."""
+def draw(path, n_plus=(), contact=TIE_CONTACT, metal=True, nwell=(), blocked=(), activ=(), more=(), dbu=0.001):
+    """n_plus, nwell, blocked and extra activ are boxes (x0, y0, x1, y1) in nm; the tie spans (0, 0; 1000, 1000).
+
+    more holds further (layer, box) pairs.
+    """
     layout = kdb.Layout()
     layout.dbu = dbu
     top = layout.create_cell("case")
@@ -27,5 +30,7 @@ def draw(path, n_plus=(), contact=TIE_CONTACT, metal=True, nwell=(), blocked=(),
         insert(NWELL, box)
     for box in blocked:
         insert(NSD_BLOCK, box)
+    for spec, box in more:
+        insert(spec, box)
     layout.write(str(path))
     return path

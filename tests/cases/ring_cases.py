@@ -19,6 +19,16 @@ class Case:
     def shapes(self, spec):
         return self.top.shapes(self.layout.layer(*spec))
 
+    def child(self, name):
+        """A case that draws into a new cell of the same layout."""
+        other = Case.__new__(Case)
+        other.layout, other.top = self.layout, self.layout.create_cell(name)
+        return other
+
+    def place(self, child, x, y):
+        scale = self.layout.dbu * 1000
+        self.top.insert(kdb.CellInstArray(child.top.cell_index(), kdb.Trans(round(x / scale), round(y / scale))))
+
     def box(self, spec, x0, y0, x1, y1):
         self.shapes(spec).insert(kdb.DBox(x0 / 1000, y0 / 1000, x1 / 1000, y1 / 1000))
 
@@ -76,5 +86,44 @@ def draw(path, metal_gap=0, activ_gap=0, contacts=True, label="VSS", devices=((4
     if label:
         case.text(label, label_spec, 2000, -250)
     for x, y in devices:
+        case.emitter(x, y)
+    return case.write(path)
+
+
+# BLOCKS
+# Clear boxes of the rings of a block. The inner and middle rings hold the placement at (4000, 2000) alone, the
+# wide one reaches past the other emitter at (15000, 2000), and the outer one holds everything.
+BLOCK_RINGS = {"inner": (2000, 1000, 8000, 5000), "middle": (500, -500, 9500, 6500),
+               "wide": (2000, 1000, 18000, 5000), "outer": (-5000, -5000, 25000, 11000)}
+PLACEMENT, OTHER = (4000, 2000), (15000, 2000)
+
+
+def block(path, rings=("inner", "outer"), placements=(PLACEMENT,), others=(OTHER,), wrapped=False,
+          own_ring=False, name="hbt_array"):
+    """A top cell with placements of a cell that holds one emitter at its origin, further emitters of the top at
+    others, and ptap rings around the clear boxes of BLOCK_RINGS named in rings, in that order, the outer ring
+    labelled VSS.
+
+    wrapped puts each placement inside a wrapper cell, and own_ring draws a ring around the emitter inside the placed
+    cell.
+    """
+    case = Case()
+    device = case.child(name)
+    device.emitter(0, 0)
+    if own_ring:
+        tap_ring(device, -1000, -1000, 1070, 1900)
+    for x, y in placements:
+        if wrapped:
+            wrapper = case.child(f"wrapper_{x}_{y}")
+            wrapper.place(device, 0, 0)
+            case.place(wrapper, x, y)
+        else:
+            case.place(device, x, y)
+    for ring in rings:
+        x0, y0, x1, y1 = BLOCK_RINGS[ring]
+        tap_ring(case, x0, y0, x1, y1)
+        if ring == "outer":
+            case.text("VSS", METAL1_TEXT, x0 + 2000, y0 - 250)
+    for x, y in others:
         case.emitter(x, y)
     return case.write(path)

@@ -12,6 +12,18 @@ def beside(layer, width, run, space, length=None, neighbour=0.2):
             (layer, width + space, 0.0, width + space + neighbour, run)]
 
 
+def arm_in_line(layer, run, arm, space, mirrored=False):
+    """A line run wide and 2 um tall, an arm 1 um long and arm tall in line with its bottom edge on its left (right
+    when mirrored), and a neighbour space below it that reaches 0.2 um past both ends of the line; arm 0 leaves the
+    arm out."""
+    boxes = [(0.0, 0.0, run, 2.0), (-0.2, -space - 0.2, run + 0.2, -space)]
+    if arm:
+        boxes.append((-1.0, 0.0, 0.0, arm))
+    if mirrored:
+        boxes = [(run - x1, y0, run - x0, y1) for x0, y0, x1, y1 in boxes]
+    return [(layer, x0, y0, x1, y1) for x0, y0, x1, y1 in boxes]
+
+
 def slanted(layer, offset_nm, gap_nm, rise=(1, 1), length_nm=3000):
     """Two parallel slanted lines, offset_nm across horizontally and gap_nm apart horizontally, as polygons in nm.
 
