@@ -4,9 +4,10 @@ PYTHON := $(VENV)/bin/python
 BUILD ?= build
 PARAMS ?= cells/primitives.toml
 CELLS := hbt_array guard_ring rppd_pair hbt_mirror cmim_array shielded_strip
+BLOCKS := lna_bias lna_q1 lna_follower lna_cin lna_cb lna_cout lna_bypass
 
-.PHONY: all build tech sizing netlists benches layouts derivation checks check-ring check-strip straps signoff strip-z0 plates plates-check noisepar-report test
-.PHONY: update update-lna update-primitives clean ground-lead attempt mc
+.PHONY: all build tech sizing netlists benches layouts primitive-layouts block-layouts derivation checks check-ring check-strip straps signoff strip-z0 plates plates-check noisepar-report test
+.PHONY: update update-lna update-primitives clean ground-lead attempt mc node-caps
 
 all: build checks signoff
 
@@ -51,7 +52,10 @@ derivation: $(VENV)/installed
 	$(PYTHON) -m ishlay.noise.derive --out $(BUILD)/doc/noise_transform.rst
 
 # LAYOUTS
-layouts: $(VENV)/installed
+# The LNA's blocks place the primitives' cells, so they are drawn after them.
+layouts: primitive-layouts block-layouts
+
+primitive-layouts: $(VENV)/installed
 	$(PYTHON) layout/hbt_array.py --params $(PARAMS) --build $(BUILD)
 	$(PYTHON) layout/guard_ring.py --params $(PARAMS) --build $(BUILD)
 	$(PYTHON) layout/rppd_pair.py --params $(PARAMS) --build $(BUILD)
@@ -59,14 +63,24 @@ layouts: $(VENV)/installed
 	$(PYTHON) layout/cmim_array.py --params $(PARAMS) --build $(BUILD)
 	$(PYTHON) layout/shielded_strip.py --params $(PARAMS) --build $(BUILD)
 
+block-layouts: $(VENV)/installed
+	$(PYTHON) layout/lna_arrays.py --params $(PARAMS) --build $(BUILD)
+	$(PYTHON) layout/lna_bypass.py --params $(PARAMS) --build $(BUILD)
+	$(PYTHON) layout/lna_q1.py --params $(PARAMS) --build $(BUILD)
+	$(PYTHON) layout/lna_follower.py --params $(PARAMS) --build $(BUILD)
+	$(PYTHON) layout/lna_bias.py --params $(PARAMS) --build $(BUILD)
+
 # OWN CHECKS
 # A cell without N+ is named in NO_N_PLUS. A ring cell is checked with the cell that it encloses placed at its own
-# origin (RING:ENCLOSED), and a cell that draws its own ring around its devices is checked alone.
-NO_N_PLUS := guard_ring rppd_pair cmim_array shielded_strip
+# origin (RING:ENCLOSED), and a cell that draws its own ring around its devices is checked alone. A block of the
+# LNA names the cells that sit in rings of their own inside its outer ring (BLOCK:NAME=CELL); the capacitor blocks
+# hold no ring and lie in the LNA's outer ring.
+NO_N_PLUS := guard_ring rppd_pair cmim_array shielded_strip lna_cin lna_cb lna_cout lna_bypass
 RING_CHECKS := guard_ring:hbt_array hbt_mirror
+BLOCK_RINGS := lna_q1:q1=hbt_array lna_follower:sink=hbt_mirror lna_bias
 
 checks: check-ring check-strip straps $(VENV)/installed
-	for cell in $(CELLS); do \
+	for cell in $(CELLS) $(BLOCKS); do \
 	  $(PYTHON) -m ishlay.checks.latchup $(BUILD)/gds/$$cell.gds $$(case " $(NO_N_PLUS) " in *" $$cell "*) echo --no-n-plus;; esac) || exit 1; \
 	  $(PYTHON) -m ishlay.checks.wide_space $(BUILD)/gds/$$cell.gds || exit 1; \
 	done
@@ -78,17 +92,26 @@ check-ring: $(VENV)/installed
 	    *) $(PYTHON) -m ishlay.checks.ring $(BUILD)/gds/$$entry.gds;; \
 	  esac || exit 1; \
 	done
+	for entry in $(BLOCK_RINGS); do \
+	  case $$entry in \
+	    *:*) $(PYTHON) -m ishlay.checks.ring $(BUILD)/gds/$${entry%%:*}.gds --require "$${entry#*:}";; \
+	    *) $(PYTHON) -m ishlay.checks.ring $(BUILD)/gds/$$entry.gds;; \
+	  esac || exit 1; \
+	done
 
 # The strip holds no device, so signoff's lvs refuses it and this check stands in for its wiring.
 check-strip: $(VENV)/installed
 	$(PYTHON) -m ishlay.checks.strip $(BUILD)/gds/shielded_strip.gds
 
 # STRAPS
-# The hbt_array's base and emitter straps, fed from one end with their vias, must stay below STRAP_LIMIT ohm.
+# The hbt_array's base and emitter straps, fed from one end with their vias, must stay below STRAP_LIMIT ohm, and so
+# must each of Q1's paths in lna_q1 (its port or Rdeg to Q1's taps), by a resistor-grid solve of the drawn metal.
 STRAP_LIMIT := 1
 
 straps: $(VENV)/installed
 	$(PYTHON) -m ishlay.measure.straps $(BUILD)/gds/hbt_array.gds --limit $(STRAP_LIMIT) --judge B,E
+	$(PYTHON) -m ishlay.measure.paths $(BUILD)/gds/lna_q1.gds --report $(BUILD)/gds/lna_q1.json \
+	  --limit $(STRAP_LIMIT)
 
 signoff: build
 	signoff run signoff/primitives.toml
@@ -148,6 +171,11 @@ mc: $(VENV)/installed
 	-signoff sim signoff/lna.toml dc sp noise --samples $(MC_SAMPLES) -j $(JOBS) --out $(BUILD)/mc > $(BUILD)/mc.log
 	$(PYTHON) benches/mc_table.py --values $(BUILD)/mc/spec/values.csv --samples $(MC_SAMPLES) \
 	  --command "make mc MC_SAMPLES=$(MC_SAMPLES)" --doc doc/lna.rst
+
+# the extracted capacitance of the LNA's input node and Q1's collector node, from the last signoff run's block
+# extractions, beside the sizing model's (doc/lna.rst, section Block layouts)
+node-caps: $(VENV)/installed
+	$(PYTHON) benches/node_caps.py --netlists $(BUILD)/signoff/lna/netlists
 
 # the largest inductance between the LNA's VSS pin and ground that keeps it stable (doc/lna.rst, Ground)
 ground-lead: $(VENV)/installed

@@ -516,9 +516,13 @@ Release 2 step named under "Covered by" is done.
        the earlier point that deck read -8.89 dB at the fast corner and
        -40 C, close to the review's hand figure, and on the committed point
        threshold_knee2 it reads -10.35 dB (LNA sizing notes, section Plate
-       capacitance of the MIM arrays). The extracted input node is printed
-       beside the model's value once the layout exists (Release 2, step 6).
-     - fixed in the sizing; the extracted input node is open
+       capacitance of the MIM arrays). Release 2, step 6: ``make
+       node-caps`` prints the extracted input node (both plates of Cin and
+       lna_q1's X1) beside the model's plate capacitance, 154.5 fF against
+       138.6 fF, and CI runs it after the LNA's sign-off (LNA notes, section
+       Block layouts).
+     - fixed in the sizing; the input node's extraction is printed, and the
+       top cell's wiring to Cin comes with the next step
    * - 2
      - Stability rests on a ground inductance that nothing extracts
      - major
@@ -552,9 +556,11 @@ Release 2 step named under "Covered by" is done.
        test holds the committed netlist's sizes against it, and the faults
        mirror_half_s11, mirror_half_s21 and mirror_half_vce now plant
        tests/faults/mirror_half.patch there and rebuild the netlist and the
-       benches (``make update-lna``). No layout generator calls it yet.
-       Release 2, step 8: the layout faults, among them the mirror fault
-       rebuilt with its GDS.
+       benches (``make update-lna``). Release 2, step 6: every block's
+       layout generator calls the same function, and a test of each changes
+       one value of a copy of cells/lna.toml and finds the drawn device
+       changed. Release 2, step 8: the layout faults, among them the mirror
+       fault rebuilt with its GDS.
      - open for the layout. On the schematic the vce entry catches the
        patch (finding 5 under Findings above).
    * - 4
@@ -572,9 +578,14 @@ Release 2 step named under "Covered by" is done.
      - ishlay/checks/ring.py judges one ring per cell (case 5 of the cases
        against the own layout checks above), and the fault ring_removed of
        signoff/primitives.toml removes the guard_ring primitive's only ring.
-       Release 2, step 8: the layout faults, among them the deletion of
-       Q1's ring. No open step names the check's list of required rings.
-     - open
+       Release 2, step 6: the check takes ``--require NAME=CELL``, the
+       innermost ring that encloses every device of CELL's placements and
+       no other device, and ``make checks`` requires Q1's ring in lna_q1 and
+       the sink's in lna_follower. A test cuts Q1's ring out of a drawn
+       lna_q1: the plain check passes on the block's ring and the check with
+       the requirement fails. Release 2, step 8: the fault q1_ring_removed
+       against the check on the top cell lna.
+     - fixed on the blocks; the fault on lna is open
    * - 5
      - The CI-time budget is broken on its own numbers
      - major
@@ -588,9 +599,17 @@ Release 2 step named under "Covered by" is done.
        such as the IM3 slope check at one tone pair, shorter settling and
        fault entries that run only their row's bench (the plan, section CI
        time).
-     - none yet. The plan times the extracted runs when the first GDS
-       exists, and no open step of Release 2 names this timing.
-     - open
+     - Release 2, step 6 timed one run of every bench at tt and 27 C on
+       the schematic's top cell over the blocks' extractions (LNA notes,
+       section On the blocks' extraction). The transients took nine to
+       thirteen times their schematic time (p1db 1121 CPU-s against 126,
+       ip3 1340 against 134, startup 103 against 8.4), and two to four times
+       with the bias block extracted without resistance. At that pace the
+       lna configuration's p1db, ip3 and lead_ip3 runs alone come to about
+       three CPU hours with the bias's capacitance only, and more than
+       twice that with its resistance. Release 2, step 7 spends the levers on the whole
+       LNA's extraction.
+     - open, and larger than the review's numbers
 
 The review also raised four lesser points, and the plan was fixed for each.
 

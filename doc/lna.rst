@@ -9,9 +9,10 @@ each core with a MOS start-up and a power-up network that keeps every lv
 device inside its window while VDD rises. It covers 1 to 6 GHz from 2.5 V.
 This note describes the schematic (cells/lna.spice), which ishlay/sizing
 sizes, ishlay/lna_devices.py turns into devices and cells/write_netlists.py
-writes. The sizing study that chose its values is in the LNA sizing notes. Its layout does not exist yet, so signoff
-judges it on the schematic and every row stays pending until the layout is
-extracted.
+writes. The sizing study that chose its values is in the LNA sizing notes.
+Its blocks are drawn and clean in DRC and LVS (section Block layouts), but
+the top cell that places them is not, so signoff judges the rows on the
+schematic and every row stays pending until the whole LNA is extracted.
 
 .. list-table::
    :header-rows: 1
@@ -47,10 +48,10 @@ unit.
 Blocks
 ------
 
-The schematic is hierarchical, with the blocks that the layout will draw.
+The schematic is hierarchical, with the blocks that the layout draws.
 One function, ``blocks`` in ishlay/lna_devices.py, works out every device
 and its size from cells/lna.toml; cells/write_netlists.py only types its
-blocks out, and the layout generator will call the same function, so the
+blocks out, and every block's layout generator calls the same function, so the
 two views cannot disagree and a fault planted there reaches both. The top
 cell lna places each block once (XBIAS, XSTAGE, XFOLLOWER, XCIN, XCB, XCOUT
 and XBYPASS), and the benches name a device by its path, such as
@@ -105,6 +106,303 @@ A capacitor array's TOP is the cap_cmim units' top plate (Metal5 is the
 bottom plate), and its VSS is the substrate tie alone, as in the primitive
 cmim_array. The small MIM of lna_bias, lna_q1 and lna_follower are units of
 those blocks.
+
+Block layouts
+-------------
+
+Each block of the hierarchical netlist is drawn by a generator of its own
+and judged in drc, lvs and pex as a cell of signoff/lna.toml, so that the
+top cell only has to place and wire them. Every generator calls ``blocks``
+in ishlay/lna_devices.py through ishlay/layout/lna_block.py, so every device
+is drawn at the size that the netlist holds, and a test of each generator
+changes one value of a copy of cells/lna.toml and finds the drawn device
+changed with it. Devices are the kit's PCells (npn13G2, rppd, sg13_lv_pmos,
+sg13_lv_nmos, cmim, ptap1, ntap1) and the primitives hbt_array and
+hbt_mirror, placed whole. Each group of equal MIM units is a cmim_array
+variant with the block's rows and columns, named after its block
+(lna_q1_cdeg, lna_bias_cpgs and so on); the strap narrows to half a unit on
+a small one. Everything is drawn with laygo2 (layout/FALLBACK.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - generator
+     - ports (layer, edge)
+     - substrate
+   * - lna_bias
+     - layout/lna_bias.py
+     - VDD (Metal3 rail, top), VSS (Metal3 rail over the ring, bottom),
+       BASE (a 3 um Metal3 bar) and SREF (Metal3), both on the right edge
+     - one ptap ring around the block, the arrays' ties inside it, the PMOS
+       in one NWell tied to VDD by an ntap strip
+   * - lna_q1
+     - layout/lna_q1.py
+     - X1 (TopMetal1, bottom, under Rdeg), BASE (TopMetal1, bottom, under
+       Q1), C1 (Metal2, right), VDD (Metal3 rail, top), VSS (the block
+       ring's Metal1, bottom)
+     - Q1 in a ring of its own inside the block's ring
+   * - lna_follower
+     - layout/lna_follower.py
+     - C1 (Metal2, left, beside Q2's base), OUT (TopMetal2, right), SREF
+       (Metal2, top), VDD (Metal3 rail, top), VSS (Metal3 rail, bottom)
+     - the sink in the hbt_mirror's own ring inside the block's ring
+   * - lna_cin, lna_cb, lna_cout
+     - layout/lna_arrays.py
+     - TOP (TopMetal1 bus, top), BOT (Metal5 bus, bottom), VSS (the ptap
+       tie, Metal1, bottom)
+     - the array's tie; the LNA's outer ring encloses them
+   * - lna_bypass
+     - layout/lna_bypass.py
+     - VDD (the array's TopMetal1 bus, top), VSS (Metal1 rail, bottom)
+     - the array's tie and the rail
+
+Q1's stage follows the signal axis. Rdeg (20 um wide) lies left of Q1's
+ring with its upper end at the height of Q1's emitter strap, and one bar on
+Metal2 to Metal5 joins it and RE's upper end to that strap, with a TopMetal1
+plate over the bar and Q1 that feeds the strap along its length. Rdeg's
+lower end runs straight down, as wide as Rdeg, to the X1 port, where Cin
+lands. Cdeg stands left of RE with its bottom-plate bus across the X1 bar
+and its top-plate bus brought down on TopMetal1 to the emitter bar. The
+base band leaves Q1 downwards as eight Metal2 to Metal4 fingers, each 4 um
+wide so that none is a wide line, to the BASE port, under which Cb will
+sit. The collector strap leaves Q1 on Metal1 and one Metal2 bar 1 um wide
+runs from there over Q1's ring, through RL's lower end beside the ring, to
+the C1 port on the right edge, where the follower's C1 faces it. A first
+drawing took the collector up on Metal2 columns to a Metal3 bus above the
+ring, which put 28 fF on this node (17 fF of it to VSS) and cost 1.1 dB of
+S21 at the slow corner, 85 C and 6 GHz, with the other blocks on their
+schematics. The collector's own resistance is in series with a current
+source, so the strap alone carries it.
+
+In the bias block the current-setting resistors (RP, RPS and RER, one
+segment each) stand in the device row beside the transistor whose emitter
+they take, joined by a short Metal1 and Metal2 lane, and RBB stands beside
+QR. In a first drawing they stood in the resistor field and reached their
+transistors through minimum-width lines, and the extraction put 144 ohm in
+series with RP's 2.5 kohm (6 % of the PTAT core's current) and about
+130 ohm on RER and RPS. Now the extraction reads 4.6 ohm on pe, 8.2 on er
+and peS, and 8.8 ohm on BASE, most of it in the resistors' own heads.
+Magic joins an npn13G2's wires at one point without resistance, so the rb
+net reads 141 ohm from an MPR drain at the far end to QR, which is drawn
+5 um from RBB; it carries no current of its own.
+
+The long resistors of the bias block are straight rppd segments of at most
+62 um, side by side and joined on Metal1, because LVS merges series
+resistors and the kit's deck reports a bent body as longer than drawn. RU
+and RUS take eight segments each, RS1 and RS1S six, RS2, RS2S and RPB2 five,
+and RP, RPS and RER one each, so that the resistors that set a current have
+no joints; each joint adds two contact heads. rppd is kept throughout, so the power-up rows stand as they were.
+
+Own checks
+~~~~~~~~~~
+
+``make checks`` runs the latch-up and wide-line checks on every block and
+the ring check on lna_bias, lna_q1 (``--require q1=hbt_array``) and
+lna_follower (``--require sink=hbt_mirror``). The capacitor blocks hold no
+N+ (``--no-n-plus``) and no ring, because the LNA's outer ring encloses
+them. A test cuts Q1's ring out of a drawn lna_q1: the plain ring check
+still passes on the block's ring, and the check with the requirement
+fails, naming q1.
+
+Q1's paths
+~~~~~~~~~~
+
+signoff's extraction gives the wires to an npn13G2 no resistance, so
+ishlay/measure/paths.py measures Q1's paths from the drawn GDS by a
+resistor-grid solve (200 nm cells on every metal of the path, the kit's
+typical sheet and via resistance). lna_q1's generator writes the paths into
+its report: each runs from a port, held at one potential, or from the via
+row on a resistor's end, to Q1's Via1 taps, which draw equal shares. The
+figure is the power-equivalent resistance, R/3 for a uniform strap fed from
+one end. The tests hold it to hand values of straight, bent, stacked and
+tapped bars, and within 1 % of the strap script's one-end figure on a plain
+strap. ``make straps`` fails when a group reaches 1 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - paths
+     - ohm
+   * - emitter
+     - X1 port to Rdeg's lower end (0.079), Rdeg's upper end to Q1's
+       emitters (0.327)
+     - 0.406
+   * - base
+     - Q1's base band to the BASE port
+     - 0.065
+
+Rdeg's own body is the schematic's, so the emitter path stops at its ends.
+Before the TopMetal1 plate, the part from Rdeg to the emitters read
+0.56 ohm. The hbt_array's own straps are measured apart (``make straps``,
+section hbt_array of the primitives notes). Magic's resistance extraction
+of lna_q1 reads 3.6 ohm from Q1's emitter node to Rdeg, because it joins
+all of an npn13G2's emitter current at one point, and shorting every
+extracted wire resistance of lna_q1 lowers the noise figure at the slow
+corner and 85 C by 0.26 dB; the grid solve spreads the current over the
+twenty emitter fingers as the device does.
+
+Node capacitance
+~~~~~~~~~~~~~~~~
+
+``benches/node_caps.py`` sums the extracted capacitance of the blocks'
+ports that make up the input node and Q1's collector node and prints it
+beside the sizing model's value. Capacitance between two ports of one node
+(Cin's plates) is left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - extracted
+     - sizing model
+     - parts
+   * - input (RFIN and x1)
+     - 154.5 fF
+     - 138.6 fF (plates of Cin and Cdeg)
+     - lna_cin BOT 95.1, TOP 25.0, lna_q1 X1 19.6 to VSS and 14.8 to e1
+   * - collector (c1)
+     - 11.2 fF
+     - 0 fF of wiring
+     - lna_q1 C1 4.1 to VSS and 4.3 to other nets (mostly e1), lna_follower
+       C1 0.9 and 1.9
+
+The model holds the MIM plates at the input and no wiring at the collector,
+beside the devices' own capacitance (about 90 fF there). The figures are
+from the blocks' extraction of ``signoff run signoff/lna.toml`` on
+2026-12-25 (section Results).
+
+On the blocks' extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The top cell is drawn in the next step, so the benches were run once on the
+schematic's top cell over the blocks' extracted netlists: each block's
+subcircuit is its extraction from the run above, and the HBTs that the dc,
+startup and latch decks probe carry their schematic paths again (Q1's two
+devices and the sink's under a subcircuit of their own). This assembly was
+made for the study and is not committed, and no row is judged on it. The
+top cell adds the wiring between the blocks, so these figures leave that
+out. Without mismatch, against the schematic at the same point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - S21 schematic
+     - S21 blocks
+     - NF schematic
+     - NF blocks
+     - S11 schematic
+     - S11 blocks
+   * - slow, 85 C
+     - 11.98 dB
+     - 10.64 dB
+     - 4.46 dB
+     - 5.10 dB
+     - -16.3 dB
+     - -12.7 dB
+   * - slow, -40 C
+     - 13.34 dB
+     - 12.06 dB
+     - 3.07 dB
+     - 3.57 dB
+     - -13.6 dB
+     - -12.1 dB
+   * - tt, 85 C
+     - 13.07 dB
+     - 11.80 dB
+     - 4.19 dB
+     - 4.79 dB
+     - -14.4 dB
+     - -12.7 dB
+   * - fast, -40 C
+     - 14.96 dB
+     - 13.79 dB
+     - 2.74 dB
+     - 3.20 dB
+     - -11.0 dB
+     - -11.4 dB
+
+The supply current moved by 0.25 % (5.174 mA against 5.186 mA at tt and
+27 C), and mu stays above 1.006 everywhere. Taking one block's extraction
+at a time into the schematic, at the slow corner and 85 C, lna_q1 costs
+0.74 dB of S21 and 0.35 dB of NF, lna_follower 0.46 dB and 0.05 dB, and
+lna_cin 0.12 dB and 0.15 dB, the plate capacitance that the sizing model
+holds and the schematic does not; the bias, Cb, Cout and the bypass move
+neither by 0.03 dB. Of lna_q1's share, 0.26 dB of NF goes with the wire
+resistance that Magic puts on Q1's emitter (section Q1's paths), and 0.06 dB
+with the 33 fF between the emitter plate and the base fingers. The noise
+row, already within 0.04 dB at this point on the schematic, misses by
+0.6 dB on the blocks, and S21 keeps 0.64 dB (LNA notes, section Open
+items).
+
+One run of each bench, at tt and 27 C with one thread, took the CPU
+seconds below, on the schematic, on the blocks with lna_bias extracted
+with resistance (as signoff/lna.toml extracts it) and with capacitance
+only. The assembly of these runs was made before the bias block's last
+change, which took 100 resistors out of its extraction. lead_ip3 on the
+blocks with the bias's resistance had not ended after 1350 s when this
+note was written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - schematic
+     - blocks, bias rc
+     - blocks, bias c
+   * - dc
+     - 0.9
+     - 1.6
+     -
+   * - sp
+     - 1.3
+     - 4.0
+     -
+   * - noise
+     - 0.8
+     - 2.6
+     -
+   * - startup
+     - 8.4
+     - 103
+     - 26
+   * - latch
+     - 8.7
+     - 117
+     - 21
+   * - lead
+     - 1.0
+     - 3.7
+     -
+   * - lead_noise
+     - 1.2
+     - 2.0
+     -
+   * - p1db
+     - 126
+     - 1121
+     - 459
+   * - ip3
+     - 134
+     - 1340
+     - 549
+   * - lead_ip3
+     - 294
+     - not ended after 1350
+     - 485
+
+The transients take two to four times as long on the blocks as on the
+schematic with the bias block's capacitance only, and nine to thirteen
+times with its resistance mesh. On the
+schematic the lna configuration's runs (section Benches) cost 2,280 CPU
+seconds; at the blocks' pace its 9 p1db, 9 ip3 and 3 lead_ip3 runs alone
+come to about three CPU hours with the bias's capacitance only and more
+than twice that with its resistance, against the plan's 55 CPU minutes for
+the lna configuration (the plan, section CI time). The next step, which
+extracts the whole LNA, has to spend the plan's levers first, and
+resistance on the bias block is the largest single one.
 
 Signal path
 -----------
@@ -605,6 +903,67 @@ dc, 69 sp, 69 noise, 9 ip3, 9 startup, 9 lead, 3 lead_noise, 3 lead_ip3 and
 Results
 -------
 
+From ``signoff run signoff/lna.toml -j 4`` on the working tree on
+2026-12-25, the run that first judged the drawn blocks. It ended in
+SIGNOFF OPEN, every block passing drc, lvs and pex, and the rows on the
+schematic read exactly as in the run of 2026-12-24 below, because the
+netlist did not change (its spec check took 836 s on four cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - drc
+     - lvs
+     - pex
+     - area
+     - wiring
+   * - lna_bias
+     - pass
+     - pass, 47 devices and 4 ports
+     - pass, rc, 820 wire resistors
+     - 24,140 um2
+     - 1106.9 fF
+   * - lna_q1
+     - pass
+     - pass, 6 devices and 5 ports
+     - pass, rc
+     - 5,372 um2
+     - 150.2 fF
+   * - lna_follower
+     - pass
+     - pass, 43 devices and 5 ports
+     - pass, rc, 301 wire resistors
+     - 11,038 um2
+     - 277.8 fF
+   * - lna_cin
+     - pass
+     - pass, 12 devices and 3 ports
+     - pass
+     - 13,392 um2
+     - 164.2 fF
+   * - lna_cb
+     - pass
+     - pass, 10 devices and 3 ports
+     - pass
+     - 12,558 um2
+     - 150.2 fF
+   * - lna_cout
+     - pass
+     - pass, 4 devices and 3 ports
+     - pass
+     - 4,345 um2
+     - 54.9 fF
+   * - lna_bypass
+     - pass
+     - pass, 17 devices and 2 ports
+     - pass
+     - 18,619 um2
+     - 278.5 fF
+
+The wiring column is signoff's sum of extracted capacitance, most of it the
+MIM plates' capacitance to VSS, which the kit's cap_cmim model leaves out.
+
 From ``signoff run signoff/lna.toml -j 6`` on the working tree on
 2026-12-24 at the committed point power_up, on the schematic, at reltol
 1e-5 with rshunt=1e12 (section Monte Carlo). It took 12 min 37 s of wall
@@ -935,14 +1294,24 @@ The LNA sizing notes give the attempts behind it.
 Open items
 ----------
 
-- The layout, so that signoff can judge the rows after extraction, and the
-  area. The capacitor arrays hold 42 cap_cmim units and the blocks 15 more
-  (the power-up network's 10 among them), and the bias cores' resistors
-  add to it.
+- The top cell, so that signoff can judge the rows after extraction, and
+  the area. The seven blocks alone take 89,464 um2 (section Block layouts),
+  4.5 times the stretch row of 0.02 mm2, before the wiring between them.
 - The noise figure after extraction. It is 0.036 dB inside its row at the
-  slow corner and 85 C on the schematic, and the model puts the MIM plates'
-  own cost near 0.15 dB, so the layout must find margin (shorter Q1 wiring,
-  a smaller CIN plate, or less Rdeg paid from IIP3's 0.18 dB).
+  slow corner and 85 C on the schematic and misses it by 0.6 dB on the
+  blocks' extraction (5.10 dB, section On the blocks' extraction): 0.26 dB
+  with the wire resistance that Magic puts on Q1's emitter by joining its
+  current at one point, which the own grid solve reads at 0.33 ohm, 0.15 dB
+  with Cin's plates, and the rest with lna_q1's and the follower's wiring.
+  The next step mends it in the layout first and then in the sizing (less
+  Rdeg paid from IIP3's 0.18 dB, a smaller Cin plate), and decides whether
+  the emitter's extraction needs a 'tool:' row with the grid solve standing
+  in.
+- S21 keeps 0.64 dB at the slow corner and 85 C on the blocks' extraction
+  (10.64 dB), before the top cell's wiring.
+- The run time after extraction. On the blocks the transient benches take
+  up to thirteen times as long as on the schematic (section On the blocks'
+  extraction), far past the plan's CI budget for the lna configuration.
 - The power-up rows after extraction, because the wiring's capacitance on
   the gate lines and drains moves the divide of the ramp that the gate MIM
   set.

@@ -38,7 +38,19 @@ def nearest(tracks, value):
     return low if value - tracks[low][0] <= tracks[low + 1][0] - value else low + 1
 
 
-def build(values, build_dir):
+def pin_areas(design, halves):
+    """{net: {layer, xy}} of the drawn metal under each horizontal pin, half its line's width to either side of
+    the pin's centre line; laygo2 gives some pins as that line alone and others with their width."""
+    found = {}
+    for net, half in halves.items():
+        pin = design[f"pin_{net}"]
+        (x0, y0), (x1, y1) = np.sort(np.asarray(pin.xy), axis=0)
+        centre = int(y0 + y1) // 2
+        found[net] = {"layer": pin.layer[0], "xy": [[int(x0), centre - half], [int(x1), centre + half]]}
+    return found
+
+
+def build(values, build_dir, name="cmim_array"):
     tech = Technology()
     placement = tech.grids["placement"]
     route = tech.grids["routing_Metal5_TopMetal1"]
@@ -54,7 +66,7 @@ def build(values, build_dir):
     (px0, py0), (px1, py1) = unit["plates"]["bottom"]
     (tx0, ty0), (tx1, ty1) = unit["plates"]["top"]
     (ux0, uy0), (ux1, uy1) = unit["bbox"]
-    design = Design(name="cmim_array", libname="ishlay")
+    design = Design(name=name, libname="ishlay")
 
     # PLACEMENT
     # Neighbouring bottom plates keep the Metal5 space beside wide lines, and neighbouring top plates the
@@ -141,14 +153,15 @@ def build(values, build_dir):
 
     # EXPORT
     writer = GdsWriter(tech, {unit["cell"]: unit["gds"], tie["cell"]: tie["gds"]})
-    cell = writer.write_design(design, "cmim_array")
-    writer.write(Path(build_dir) / "gds" / "cmim_array.gds")
+    cell = writer.write_design(design, name)
+    writer.write(Path(build_dir) / "gds" / f"{name}.gds")
     outline = cell.bbox()
-    report = {"cell": "cmim_array", "unit_cell": unit["cell"], "tie_cell": tie["cell"], "rows": values.rows,
+    report = {"cell": name, "unit_cell": unit["cell"], "tie_cell": tie["cell"], "rows": values.rows,
               "columns": values.columns, "unit_w_um": values.w_um, "unit_l_um": values.l_um,
               "strap_nm": strap, "gap_nm": gap, "array_nm": [[left, low], [right, high]],
-              "bbox_nm": [[outline.left, outline.bottom], [outline.right, outline.top]]}
-    (Path(build_dir) / "gds" / "cmim_array.json").write_text(json.dumps(report, indent=1) + "\n")
+              "bbox_nm": [[outline.left, outline.bottom], [outline.right, outline.top]],
+              "pins": pin_areas(design, {"TOP": half, "BOT": half, "VSS": (tie_high - tie_low) // 2})}
+    (Path(build_dir) / "gds" / f"{name}.json").write_text(json.dumps(report, indent=1) + "\n")
     return report
 
 

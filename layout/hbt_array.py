@@ -166,7 +166,8 @@ def build(count, nx, strap_top, build_dir):
     writer.write(gds)
     outline = top.bbox()
     report = {"cell": "hbt_array", "count": count, "nx": nx, "strap_top": strap_top, "device_cell": device["cell"],
-              "bbox_nm": [[outline.left, outline.bottom], [outline.right, outline.top]]}
+              "bbox_nm": [[outline.left, outline.bottom], [outline.right, outline.top]],
+              "tie_rows_nm": [[x_left, y - m1_half, x_right, y + m1_half] for y in (y_low, y_high)]}
     (Path(build_dir) / "gds" / "hbt_array.json").write_text(json.dumps(report, indent=1) + "\n")
     return report
 

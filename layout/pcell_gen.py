@@ -1,5 +1,5 @@
 # Run under `klayout -zz -r` with KLAYOUT_PATH on the kit's klayout folder.
-# Variables: lib, pcell, params (JSON, values as strings), cell, out, meta.
+# Variable requests: a JSON list of {lib, pcell, params (values as strings), cell, out, meta}, each drawn in turn.
 import json
 import sys
 
@@ -15,8 +15,7 @@ def fail(message):
     sys.exit(1)
 
 
-def main():
-    params = json.loads(globals().get("params", "{}"))
+def draw(lib, pcell, params, cell, out, meta):
     layout = pya.Layout()
     layout.technology_name = technology
     library = pya.Library.library_by_name(lib, technology)
@@ -93,6 +92,11 @@ def main():
         json.dump({"cell": cell, "pcell": pcell, "lib": lib, "params": params,
                    "bbox": [[box.left, box.bottom], [box.right, box.top]], "dbu": layout.dbu,
                    "pins": pins, "shape_counts": counts, "activ_rings": rings, "areas": areas}, handle, indent=1)
+
+
+def main():
+    for request in json.loads(requests):
+        draw(**request)
 
 
 main()

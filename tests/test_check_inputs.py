@@ -53,8 +53,13 @@ def test_make_checks_runs_every_check_on_every_cell():
     assert "for entry in guard_ring:hbt_array hbt_mirror;" in text
     assert "*:*) " in text and "ishlay.checks.ring build/gds/${entry%%:*}.gds --with build/gds/${entry#*:}.gds;;" in text
     assert "ishlay.checks.ring build/gds/$entry.gds;;" in text
-    assert "for cell in hbt_array guard_ring rppd_pair hbt_mirror cmim_array shielded_strip;" in text
+    assert ("for cell in hbt_array guard_ring rppd_pair hbt_mirror cmim_array shielded_strip lna_bias lna_q1 "
+            "lna_follower lna_cin lna_cb lna_cout lna_bypass;") in text
     assert "ishlay.checks.latchup" in text and "ishlay.checks.wide_space" in text
-    assert 'case " guard_ring rppd_pair cmim_array shielded_strip " in' in text
+    assert ('case " guard_ring rppd_pair cmim_array shielded_strip lna_cin lna_cb lna_cout lna_bypass " in'
+            in text)
+    assert "for entry in lna_q1:q1=hbt_array lna_follower:sink=hbt_mirror lna_bias;" in text
+    assert 'ishlay.checks.ring build/gds/${entry%%:*}.gds --require "${entry#*:}";;' in text
     assert "ishlay.checks.strip build/gds/shielded_strip.gds" in text
     assert "ishlay.measure.straps build/gds/hbt_array.gds --limit 1 --judge B,E" in text
+    assert "ishlay.measure.paths build/gds/lna_q1.gds --report build/gds/lna_q1.json" in text

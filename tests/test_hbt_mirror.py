@@ -267,7 +267,7 @@ def test_bad_parameter_file_stops_the_generator(tmp_path, change, message):
 
 # RING CHECK OF THE MAKEFILE
 def make_check_ring(build, entries):
-    return run(["make", "check-ring", f"BUILD={build}", f"RING_CHECKS={entries}"])
+    return run(["make", "check-ring", f"BUILD={build}", f"RING_CHECKS={entries}", "BLOCK_RINGS="])
 
 
 def test_ring_check_takes_a_cell_alone_and_a_ring_with_what_it_encloses(built):

@@ -188,7 +188,7 @@ def test_block_table_of_the_lna_notes_names_each_block_and_its_ports():
     """The Blocks table of doc/lna.rst against the blocks: each block once, its ports in order, and the top
     cell's nets on them."""
     text = (ROOT / "doc" / "lna.rst").read_text()
-    table = text.split("Blocks\n------\n", 1)[1].split("\nSignal path\n", 1)[0]
+    table = text.split("Blocks\n------\n", 1)[1].split("\nBlock layouts\n", 1)[0]
     rows = re.findall(r"^   \* - (lna_\w+)\n     - ([^\n]+)\n", table, re.M)
     blocks = {block.name: block for block in committed_blocks()}
     assert [name for name, _ in rows] == [cell for _, cell, _ in lna_devices.TOP] == list(blocks)

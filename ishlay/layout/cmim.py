@@ -11,11 +11,16 @@ VMIM = "129/0"
 PLATES = {"bottom": "Metal5", "top": "TopMetal1"}
 
 
+def variant(w_um, l_um):
+    """(PCell, parameters, cell name) of the kit's cmim with a w x l MIM (um)."""
+    return "cmim", {"w": f"{w_um:g}u", "l": f"{l_um:g}u"}, f"cmim_w{round(w_um * 1000)}_l{round(l_um * 1000)}"
+
+
 def device(w_um, l_um, out_dir):
     """The kit's cmim with a w x l MIM (um), checked, with its two plates under "plates"."""
     w_nm, l_nm = round(w_um * 1000), round(l_um * 1000)
-    cell = f"cmim_w{w_nm}_l{l_nm}"
-    meta = pcell.generate("cmim", {"w": f"{w_um:g}u", "l": f"{l_um:g}u"}, cell, out_dir)
+    name, values, cell = variant(w_um, l_um)
+    meta = pcell.generate(name, values, cell, out_dir)
 
     mims = meta["areas"]["MIM"]
     if len(mims) != 1 or not mims[0]["rectangle"]:

@@ -72,8 +72,11 @@ class GdsWriter:
 
     def _instance(self, top, item):
         self._check_plain(item)
+        # laygo2 puts an instance's outline at its position, so a cell whose outline does not start at its own
+        # origin goes in that much lower and further left
         cell = self.native_cell(item.cellname)
-        top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(int(item.xy[0]), int(item.xy[1]))))
+        dx, dy = (cell.bbox().left, cell.bbox().bottom) if not cell.bbox().empty() else (0, 0)
+        top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(int(item.xy[0]) - dx, int(item.xy[1]) - dy)))
 
     def _virtual(self, top, item):
         self._check_plain(item)

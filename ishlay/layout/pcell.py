@@ -19,34 +19,68 @@ class PCellError(RuntimeError):
     pass
 
 
-def generate(pcell, params, cell, out_dir, lib="SG13_dev", timeout=120):
-    """Draws one PCell variant with `klayout -zz` into out_dir/cell.gds and reads back its pins."""
+def _request(pcell, params, cell, out_dir, lib):
     out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    gds, meta = out_dir / f"{cell}.gds", out_dir / f"{cell}.json"
-    for stale in (gds, meta):
-        stale.unlink(missing_ok=True)
-    # The kit's PCell library writes a preprocessed module to the temporary folder under a fixed name and removes it
-    # after the import, so two klayout runs at once (the fault builds run in parallel) can remove each other's file.
-    # Each run gets its own temporary folder.
-    scratch = tempfile.TemporaryDirectory(prefix="pcell_gen_")
-    env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=scratch.name)
-    command = ["klayout", "-zz", "-rd", f"technology={kit.technology()}", "-rd", f"lib={lib}",
-               "-rd", f"pcell={pcell}", "-rd", f"params={json.dumps({k: str(v) for k, v in params.items()})}",
-               "-rd", f"cell={cell}", "-rd", f"out={gds}", "-rd", f"meta={meta}", "-r", str(GENERATOR)]
+    return {"lib": lib, "pcell": pcell, "params": {k: str(v) for k, v in params.items()}, "cell": cell,
+            "out": str(out_dir / f"{cell}.gds"), "meta": str(out_dir / f"{cell}.json")}
+
+
+def _drawn(request):
+    """The meta of a variant already drawn into the folder with the same PCell and parameters, else None."""
+    gds, meta = Path(request["out"]), Path(request["meta"])
+    if not (gds.is_file() and meta.is_file()):
+        return None
     try:
-        run = subprocess.run(command, env=env, capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError as err:
-        raise PCellError(f"klayout not found: {err}") from err
-    except subprocess.TimeoutExpired as err:
-        raise PCellError(f"klayout did not finish {pcell} within {timeout} s") from err
-    finally:
-        scratch.cleanup()
-    errors = [line for line in (run.stdout + run.stderr).splitlines() if "ERROR" in line or "Traceback" in line]
-    if run.returncode != 0 or errors or not gds.is_file() or not meta.is_file():
-        detail = "\n".join(errors[:8]) or run.stderr.strip()[-2000:]
-        raise PCellError(f"PCell {pcell} {params} failed to generate (exit {run.returncode}):\n{detail}")
-    return json.loads(meta.read_text())
+        found = json.loads(meta.read_text())
+    except (OSError, ValueError):
+        return None
+    same = all(found.get(key) == request[key] for key in ("lib", "pcell", "params", "cell"))
+    return found if same else None
+
+
+def generate_many(requests, timeout=300):
+    """Draws the PCell variants of requests (from _request) that the folder does not hold yet, all in one
+    `klayout -zz` run, and returns their metas in order."""
+    missing = [request for request in requests if _drawn(request) is None]
+    if missing:
+        for request in missing:
+            Path(request["out"]).parent.mkdir(parents=True, exist_ok=True)
+            for stale in (request["out"], request["meta"]):
+                Path(stale).unlink(missing_ok=True)
+        # The kit's PCell library writes a preprocessed module to the temporary folder under a fixed name and
+        # removes it after the import, so two klayout runs at once (the fault builds run in parallel) can remove
+        # each other's file. Each run gets its own temporary folder.
+        scratch = tempfile.TemporaryDirectory(prefix="pcell_gen_")
+        env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=scratch.name)
+        command = ["klayout", "-zz", "-rd", f"technology={kit.technology()}", "-rd", f"requests={json.dumps(missing)}",
+                   "-r", str(GENERATOR)]
+        names = ", ".join(f"{r['pcell']} {r['params']}" for r in missing)
+        try:
+            run = subprocess.run(command, env=env, capture_output=True, text=True, timeout=timeout)
+        except FileNotFoundError as err:
+            raise PCellError(f"klayout not found: {err}") from err
+        except subprocess.TimeoutExpired as err:
+            raise PCellError(f"klayout did not finish {names} within {timeout} s") from err
+        finally:
+            scratch.cleanup()
+        errors = [line for line in (run.stdout + run.stderr).splitlines() if "ERROR" in line or "Traceback" in line]
+        absent = [r for r in missing if not (Path(r["out"]).is_file() and Path(r["meta"]).is_file())]
+        if run.returncode != 0 or errors or absent:
+            detail = "\n".join(errors[:8]) or run.stderr.strip()[-2000:]
+            raise PCellError(f"PCell {names} failed to generate (exit {run.returncode}):\n{detail}")
+    return [json.loads(Path(request["meta"]).read_text()) for request in requests]
+
+
+def generate(pcell, params, cell, out_dir, lib="SG13_dev", timeout=120):
+    """Draws one PCell variant with `klayout -zz` into out_dir/cell.gds and reads back its pins; a variant that
+    the folder already holds with the same parameters is read, not drawn again."""
+    return generate_many([_request(pcell, params, cell, out_dir, lib)], timeout)[0]
+
+
+def prefetch(variants, out_dir, lib="SG13_dev"):
+    """Draws (pcell, params, cell) variants into out_dir in one klayout run, so that a generator that asks for them
+    one by one later finds them drawn."""
+    generate_many([_request(pcell, params, cell, out_dir, lib) for pcell, params, cell in variants])
 
 
 def npn13g2(nx, out_dir):

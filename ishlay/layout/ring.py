@@ -18,6 +18,7 @@ def guard_ring_template(tech):
     """Closed ptap ring on Metal1. Params: inner (the clear box inside the ring's pSD, nm) and activ_width (nm)."""
     dev = tech.params["device"]
     cont, space = dev["cont"], dev["cont_space"]
+    grid = tech.params["grid_nm"]  # contact centres on the drawing grid, whatever the ring's size
     enclosure = dev["psd_enclosure_activ"]  # pSD beyond the ring's Activ on both edges
 
     def geometry(params):
@@ -62,11 +63,11 @@ def guard_ring_template(tech):
         pitch_c = cont + space
         centres = []
         count_x = (right - left) // pitch_c + 1
-        start_x = left + ((right - left) - (count_x - 1) * pitch_c) // 2
+        start_x = left + ((right - left) - (count_x - 1) * pitch_c) // 2 // grid * grid
         for k in range(count_x):
             centres += [(start_x + k * pitch_c, bottom), (start_x + k * pitch_c, top)]
         count_y = (top - bottom) // pitch_c - 1
-        start_y = bottom + ((top - bottom) - (count_y - 1) * pitch_c) // 2
+        start_y = bottom + ((top - bottom) - (count_y - 1) * pitch_c) // 2 // grid * grid
         for k in range(count_y):
             centres += [(left, start_y + k * pitch_c), (right, start_y + k * pitch_c)]
         h = cont // 2

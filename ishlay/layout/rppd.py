@@ -16,11 +16,16 @@ class Segment(NamedTuple):
     top: Pin          # Metal1 area of the upper end
 
 
+def variant(w_um, l_um):
+    """(PCell, parameters, cell name) of the kit's rppd with a w x l body (um)."""
+    return "rppd", {"w": f"{w_um:g}u", "l": f"{l_um:g}u"}, f"rppd_w{round(w_um * 1000)}_l{round(l_um * 1000)}"
+
+
 def device(w_um, l_um, out_dir):
     """The kit's rppd with a w x l body (um), checked, with the Metal1 areas of its two ends under "ends"."""
     w_nm, l_nm = round(w_um * 1000), round(l_um * 1000)
-    cell = f"rppd_w{w_nm}_l{l_nm}"
-    meta = pcell.generate("rppd", {"w": f"{w_um:g}u", "l": f"{l_um:g}u"}, cell, out_dir)
+    name, values, cell = variant(w_um, l_um)
+    meta = pcell.generate(name, values, cell, out_dir)
 
     bodies = meta["areas"]["PolyRes"]
     if len(bodies) != 1:

@@ -4,7 +4,7 @@ ishlay is a set of layout primitives for the npn13G2 HBT of the IHP SG13G2 proce
 
 The noise-parameter engine (ishlay/noise) has its symbolic derivation, its two-port conversions, its common-emitter to common-base transformation and its noise-parameter extraction. The derivation recomputes every numbered equation of the reference paper and writes doc/noise_transform.rst, which `make` rebuilds and signoff compares with the committed copy. The noisepar bench measures the extracted hbt_array in ngspice and is signed off against the primitives rows fmin_delta, rn_delta and gopt_delta (doc/noise_engine.rst).
 
-The LNA of Release 2, a broadband inductor-free common-base LNA for 1 to 6 GHz on a 2.5 V supply built from these primitives as the front end of later receiver blocks, exists as a schematic (cells/lna.spice, doc/lna.rst). ishlay/sizing sizes it from an attempt's choices (sizing/), the LNA specification, the kit's device data and the MIM arrays' plate capacitance (cells/cmim_plates.toml, taken from the extracted cmim_array by `make plates`) and writes cells/lna.toml, from which one function (ishlay/lna_devices.py) works out every device size, block by block, and cells/write_netlists.py writes the hierarchical netlist from it; the layout generator is to call the same function. The sizing prints S11 with that plate capacitance at every corner and temperature from a deck of its own, because the schematic holds kit devices only. signoff judges it on the schematic with its benches until its layout exists. The sizing study's attempts and the choice of the committed point are in doc/lna_sizing.rst, and `make attempt ATTEMPT=sizing/NAME.toml` judges one attempt at every corner and temperature. The rest of the plan is not built yet. Every part that is still missing, the benches and the LNA included, is listed in signoff/pending, and signoff runs fourteen benches so far, noisepar on the hbt_array, mirror on the hbt_mirror, cap on the cmim_array, strip on the shielded_strip, and dc, sp, noise, ip3, startup (power-up), latch (starts from forced states), lead, lead_noise, lead_ip3 (the same with a supply lead) and p1db on the LNA. `make mc` runs the LNA's Monte Carlo over 300 seeds outside CI. The pair bench of the rppd_pair runs with `signoff sim`.
+The LNA of Release 2, a broadband inductor-free common-base LNA for 1 to 6 GHz on a 2.5 V supply built from these primitives as the front end of later receiver blocks, exists as a schematic (cells/lna.spice, doc/lna.rst). ishlay/sizing sizes it from an attempt's choices (sizing/), the LNA specification, the kit's device data and the MIM arrays' plate capacitance (cells/cmim_plates.toml, taken from the extracted cmim_array by `make plates`) and writes cells/lna.toml, from which one function (ishlay/lna_devices.py) works out every device size, block by block, and cells/write_netlists.py writes the hierarchical netlist from it. Each of its seven blocks (lna_bias, lna_q1, lna_follower, lna_cin, lna_cb, lna_cout, lna_bypass) is drawn by a generator of its own in layout/ that calls the same function, and each is a cell of signoff/lna.toml judged in drc, lvs and pex; the top cell that places them is not drawn yet. The sizing prints S11 with that plate capacitance at every corner and temperature from a deck of its own, because the schematic holds kit devices only. signoff judges it on the schematic with its benches until its layout exists. The sizing study's attempts and the choice of the committed point are in doc/lna_sizing.rst, and `make attempt ATTEMPT=sizing/NAME.toml` judges one attempt at every corner and temperature. The rest of the plan is not built yet. Every part that is still missing, the benches and the LNA included, is listed in signoff/pending, and signoff runs fourteen benches so far, noisepar on the hbt_array, mirror on the hbt_mirror, cap on the cmim_array, strip on the shielded_strip, and dc, sp, noise, ip3, startup (power-up), latch (starts from forced states), lead, lead_noise, lead_ip3 (the same with a supply lead) and p1db on the LNA. `make mc` runs the LNA's Monte Carlo over 300 seeds outside CI. The pair bench of the rppd_pair runs with `signoff sim`.
 
 ## Set-up on a fresh machine
 
@@ -13,7 +13,7 @@ make          # the main job: builds every technology file, netlist and layout, 
 make test     # the tests
 ```
 
-`make` creates a Python virtual environment in .venv from requirements.txt on its first run. `make build` builds without signing off (the sizing of the LNA included, `make sizing`), `make checks` runs the own layout checks (guard ring, latch-up distance, wide-line spacing, the strip's connectivity with `make check-strip`) on the built cells and the strap resistance check of the hbt_array (`make straps`), `make strip-z0` gives the strip's Z0 and holds its extracted capacitance to the hand value after a signoff run, `make plates-check` holds cells/cmim_plates.toml to the same run's extracted cmim_array, and `make update` copies freshly generated technology files and schematics over the committed ones.
+`make` creates a Python virtual environment in .venv from requirements.txt on its first run. `make build` builds without signing off (the sizing of the LNA included, `make sizing`), `make checks` runs the own layout checks (guard ring, latch-up distance, wide-line spacing, the strip's connectivity with `make check-strip`) on the built cells and the LNA's blocks, the ring check naming the rings that Q1 and the sink need of their own, and the strap resistance check of the hbt_array and of Q1's paths in lna_q1 (`make straps`), `make node-caps` prints the extracted capacitance of the LNA's input and collector nodes beside the sizing model's after a signoff run, `make strip-z0` gives the strip's Z0 and holds its extracted capacitance to the hand value after a signoff run, `make plates-check` holds cells/cmim_plates.toml to the same run's extracted cmim_array, and `make update` copies freshly generated technology files and schematics over the committed ones.
 
 ## What the project needs on the machine
 
@@ -61,4 +61,4 @@ The parameters live in cells/primitives.toml, which both the schematic writer (c
 
 ## CI
 
-`.ci/run` installs the Python packages into .venv, builds from source, runs `make checks` and `make test`, runs `signoff run signoff/primitives.toml` whole and then `make strip-z0` and `make plates-check` on its extraction, runs `signoff run signoff/lna.toml` whole, prints signoff/pending and fails when the sign-off run ends in FAIL or ERROR, the strip's capacitance misses its hand value or the plate data differ from the extraction.
+`.ci/run` installs the Python packages into .venv, builds from source, runs `make checks` and `make test`, runs `signoff run signoff/primitives.toml` whole and then `make strip-z0` and `make plates-check` on its extraction, runs `signoff run signoff/lna.toml` whole and then `make node-caps` on its extraction, prints signoff/pending and fails when the sign-off run ends in FAIL or ERROR, the strip's capacitance misses its hand value or the plate data differ from the extraction.
