@@ -601,7 +601,7 @@ Release 2 step named under "Covered by" is done.
        time).
      - Release 2, step 6 timed one run of every bench at tt and 27 C on
        the schematic's top cell over the blocks' extractions (LNA notes,
-       section On the blocks' extraction). The transients took nine to
+       section On the blocks' extraction). The transients took five to
        thirteen times their schematic time (p1db 1121 CPU-s against 126,
        ip3 1340 against 134, startup 103 against 8.4), and two to four times
        with the bias block extracted without resistance. At that pace the

@@ -166,7 +166,8 @@ lands. Cdeg stands left of RE with its bottom-plate bus across the X1 bar
 and its top-plate bus brought down on TopMetal1 to the emitter bar. The
 base band leaves Q1 downwards as eight Metal2 to Metal4 fingers, each 4 um
 wide so that none is a wide line, to the BASE port, under which Cb will
-sit. The collector strap leaves Q1 on Metal1 and one Metal2 bar 1 um wide
+sit; the block's VSS port is its ring's lower side just above that port,
+so that Cb's return runs straight to it. The collector strap leaves Q1 on Metal1 and one Metal2 bar 1 um wide
 runs from there over Q1's ring, through RL's lower end beside the ring, to
 the C1 port on the right edge, where the follower's C1 faces it. A first
 drawing took the collector up on Metal2 columns to a Metal3 bus above the
@@ -237,11 +238,10 @@ Rdeg's own body is the schematic's, so the emitter path stops at its ends.
 Before the TopMetal1 plate, the part from Rdeg to the emitters read
 0.56 ohm. The hbt_array's own straps are measured apart (``make straps``,
 section hbt_array of the primitives notes). Magic's resistance extraction
-of lna_q1 reads 3.6 ohm from Q1's emitter node to Rdeg, because it joins
-all of an npn13G2's emitter current at one point, and shorting every
-extracted wire resistance of lna_q1 lowers the noise figure at the slow
-corner and 85 C by 0.26 dB; the grid solve spreads the current over the
-twenty emitter fingers as the device does.
+of lna_q1 reads 1.2 ohm from Q1's emitter node to Rdeg, because it joins
+all of an npn13G2's emitter current at one point (section On the blocks'
+extraction); the grid solve spreads the current over the twenty emitter
+fingers as the device does.
 
 Node capacitance
 ~~~~~~~~~~~~~~~~
@@ -297,53 +297,62 @@ out. Without mismatch, against the schematic at the same point:
      - S11 blocks
    * - slow, 85 C
      - 11.98 dB
-     - 10.64 dB
+     - 10.97 dB
      - 4.46 dB
-     - 5.10 dB
+     - 4.91 dB
      - -16.3 dB
-     - -12.7 dB
+     - -12.4 dB
    * - slow, -40 C
      - 13.34 dB
-     - 12.06 dB
+     - 12.41 dB
      - 3.07 dB
-     - 3.57 dB
+     - 3.41 dB
      - -13.6 dB
-     - -12.1 dB
+     - -11.5 dB
    * - tt, 85 C
      - 13.07 dB
-     - 11.80 dB
+     - 12.13 dB
      - 4.19 dB
-     - 4.79 dB
+     - 4.60 dB
      - -14.4 dB
-     - -12.7 dB
+     - -12.3 dB
    * - fast, -40 C
      - 14.96 dB
-     - 13.79 dB
+     - 14.16 dB
      - 2.74 dB
-     - 3.20 dB
+     - 3.03 dB
      - -11.0 dB
-     - -11.4 dB
+     - -10.7 dB
 
-The supply current moved by 0.25 % (5.174 mA against 5.186 mA at tt and
+The supply current moved by 0.2 % (5.177 mA against 5.186 mA at tt and
 27 C), and mu stays above 1.006 everywhere. Taking one block's extraction
 at a time into the schematic, at the slow corner and 85 C, lna_q1 costs
-0.74 dB of S21 and 0.35 dB of NF, lna_follower 0.46 dB and 0.05 dB, and
+0.50 dB of S21 and 0.18 dB of NF, lna_follower 0.38 dB and 0.04 dB, and
 lna_cin 0.12 dB and 0.15 dB, the plate capacitance that the sizing model
 holds and the schematic does not; the bias, Cb, Cout and the bypass move
-neither by 0.03 dB. Of lna_q1's share, 0.26 dB of NF goes with the wire
-resistance that Magic puts on Q1's emitter (section Q1's paths), and 0.06 dB
-with the 33 fF between the emitter plate and the base fingers. The noise
-row, already within 0.04 dB at this point on the schematic, misses by
-0.6 dB on the blocks, and S21 keeps 0.64 dB (LNA notes, section Open
-items).
+neither by 0.03 dB. Of lna_q1's share of NF, 0.09 dB goes with its
+extracted wire resistance and 0.06 dB with the 33 fF between the emitter
+plate and the base fingers. The noise row, already within 0.04 dB at this
+point on the schematic, misses by 0.41 dB on the blocks, S21 keeps
+0.97 dB and S11 0.67 dB at the fast corner and -40 C (section Open items).
+
+Magic joins all of an npn13G2's emitter current to its net at one point,
+which a label on the net sets. Without one, Q1's emitter read 3.6 ohm from
+Rdeg and Q2's 2.2 ohm from R2E, and the blocks read 5.10 dB of NF and
+10.64 dB of S21 at the slow corner and 85 C. lna_q1 therefore labels e1 on
+its TopMetal1 plate a third of the way along Q1's strap from Rdeg, where a
+point stands for current drawn evenly along the strap (R / 3), and
+lna_follower labels e2a at the centre of Q2's emitter strap, which its
+columns feed along its length; the extraction then reads 1.2 and 0.8 ohm.
+The grid solve of Q1's emitter path, with the current spread over the
+twenty fingers, reads 0.33 ohm, so the extraction still reads high.
 
 One run of each bench, at tt and 27 C with one thread, took the CPU
 seconds below, on the schematic, on the blocks with lna_bias extracted
 with resistance (as signoff/lna.toml extracts it) and with capacitance
 only. The assembly of these runs was made before the bias block's last
-change, which took 100 resistors out of its extraction. lead_ip3 on the
-blocks with the bias's resistance had not ended after 1350 s when this
-note was written.
+change, which took 100 resistors out of its extraction, and before the
+emitter labels of the section above.
 
 .. list-table::
    :header-rows: 1
@@ -390,11 +399,11 @@ note was written.
      - 549
    * - lead_ip3
      - 294
-     - not ended after 1350
+     - 1514
      - 485
 
 The transients take two to four times as long on the blocks as on the
-schematic with the bias block's capacitance only, and nine to thirteen
+schematic with the bias block's capacitance only, and five to thirteen
 times with its resistance mesh. On the
 schematic the lna configuration's runs (section Benches) cost 2,280 CPU
 seconds; at the blocks' pace its 9 p1db, 9 ip3 and 3 lead_ip3 runs alone
@@ -1298,17 +1307,18 @@ Open items
   the area. The seven blocks alone take 89,464 um2 (section Block layouts),
   4.5 times the stretch row of 0.02 mm2, before the wiring between them.
 - The noise figure after extraction. It is 0.036 dB inside its row at the
-  slow corner and 85 C on the schematic and misses it by 0.6 dB on the
-  blocks' extraction (5.10 dB, section On the blocks' extraction): 0.26 dB
-  with the wire resistance that Magic puts on Q1's emitter by joining its
-  current at one point, which the own grid solve reads at 0.33 ohm, 0.15 dB
-  with Cin's plates, and the rest with lna_q1's and the follower's wiring.
-  The next step mends it in the layout first and then in the sizing (less
-  Rdeg paid from IIP3's 0.18 dB, a smaller Cin plate), and decides whether
-  the emitter's extraction needs a 'tool:' row with the grid solve standing
-  in.
-- S21 keeps 0.64 dB at the slow corner and 85 C on the blocks' extraction
-  (10.64 dB), before the top cell's wiring.
+  slow corner and 85 C on the schematic and misses it by 0.41 dB on the
+  blocks' extraction (4.91 dB, section On the blocks' extraction): 0.15 dB
+  with Cin's plates, which the sizing model holds and the schematic does
+  not, 0.18 dB with lna_q1's wiring and the rest with the follower's and
+  the other blocks'. Magic still reads Q1's emitter at 1.2 ohm, where the
+  own grid solve reads 0.33 ohm. The next step mends it in the layout first
+  and then in the sizing (less Rdeg paid from IIP3's 0.18 dB, a smaller Cin
+  plate), and decides whether the emitter's extraction needs a 'tool:' row
+  with the grid solve standing in.
+- S21 keeps 0.97 dB at the slow corner and 85 C and S11 0.67 dB at the fast
+  corner and -40 C on the blocks' extraction, before the top cell's
+  wiring.
 - The run time after extraction. On the blocks the transient benches take
   up to thirteen times as long as on the schematic (section On the blocks'
   extraction), far past the plan's CI budget for the lna configuration.

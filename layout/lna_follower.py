@@ -8,6 +8,7 @@ import klayout.db as kdb  # noqa: E402
 import numpy as np  # noqa: E402
 from laygo2.object.database import Design  # noqa: E402
 from laygo2.object.grid import CircularMapping  # noqa: E402
+from laygo2.object.physical import Text  # noqa: E402
 
 from ishlay import electromigration, params  # noqa: E402
 from ishlay.layout import lna_block, pcell, rppd  # noqa: E402
@@ -295,6 +296,13 @@ def build(block, lna_values, table, build_dir):
     emitter_row = rppd.track(wiring, q2.pins["E"])
     for m in emitter_columns:
         design.route(grid=wiring, mn=[[m, r2e_high_row], [m, emitter_row]])
+
+    # Magic joins all of an npn13G2's emitter current to its net at one point, the label's where the net has one.
+    # The columns feed Q2's emitter strap along its length, so the label stands at the strap's centre.
+    strap = box(q2.pins["E"])
+    design.append(Text(xy=np.array([(strap[0] + strap[2]) // 2 // grid_nm * grid_nm,
+                                    (strap[1] + strap[3]) // 2 // grid_nm * grid_nm]),
+                       layer=["Metal2", "text"], text="e2a"))
 
     # OUT: R2E's lower end on Metal3 down into the sink's IOUT bus, and a stack from there up to the TopMetal2 line
     r2e_low = box(r2e.pins["bottom"])

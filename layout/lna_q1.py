@@ -6,6 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np  # noqa: E402
 from laygo2.object.database import Design  # noqa: E402
+from laygo2.object.physical import Text  # noqa: E402
 
 from ishlay.layout import lna_block, rppd  # noqa: E402
 from ishlay.layout.lna_block import box_of, cuts, pin, rect, ring_metal, stack  # noqa: E402
@@ -191,6 +192,13 @@ def build(block, table, build_dir):
     rise = snap((PLATE_NM - (e1_bar[3] - e1_bar[1])) // 2, grid_nm)
     rect(design, "TopMetal1", [e1_bar[0], e1_bar[1] - rise, e1_bar[2], e1_bar[3] + rise])
     cuts(design, tech, "TopVia1", e1_bar)
+
+    # Magic joins all of an npn13G2's emitter current to its net at one point, the label's where the net has one
+    # (3.6 ohm from Rdeg without a label, 1.2 ohm with this one). A third of the way along the strap from Rdeg's
+    # end stands for current drawn evenly along it, whose drop is the strap's R / 3.
+    tap_x = snap(emitter[0] + (emitter[2] - emitter[0]) // 3, grid_nm)
+    design.append(Text(xy=np.array([tap_x, snap((e1_bar[1] + e1_bar[3]) // 2, grid_nm)]),
+                       layer=["TopMetal1", "text"], text="e1"))
 
     # RE's lower end to the block's ring
     re_bottom = box_of(re.pins["bottom"])

@@ -169,3 +169,43 @@ def test_deleting_q1s_ring_fails_the_ring_check(drawn, tmp_path):
     result = ring_check(cut, "--require", "q1=hbt_array")
     assert result.returncode == 1
     assert "no ring of its own around q1 (hbt_array)" in result.stdout
+
+
+# LABELS WHERE MAGIC JOINS AN NPN
+def labels(gds, cell, layer_name):
+    from ishlay.checks.common import layer
+
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    index = layout.find_layer(*layer(layer_name, "text"))
+    return [(shape.text_string, shape.text_pos) for shape in layout.cell(cell).shapes(index).each(kdb.Shapes.STexts)]
+
+
+def test_q1s_emitter_is_labelled_a_third_along_its_strap_from_rdeg(drawn):
+    from ishlay.layout.lna_block import gds_pins
+
+    found = [point for text, point in labels(drawn / "gds" / "lna_q1.gds", "lna_q1", "TopMetal1") if text == "e1"]
+    assert len(found) == 1
+    (x0, y0), (x1, y1) = gds_pins(drawn / "gds" / "hbt_array.gds", "hbt_array")["E"]["xy"]
+    assert abs(found[0].x - (x0 + (x1 - x0) / 3)) <= 5 and y0 <= found[0].y <= y1
+
+
+def test_export_writes_a_text_purpose_label_and_leaves_other_texts_out(tmp_path):
+    from laygo2.object.database import Design
+    from laygo2.object.physical import Text
+
+    from ishlay.layout.export import GdsWriter
+    from ishlay.layout.tech import Technology
+
+    design = Design(name="case", libname="ishlay")
+    design.append(Text(xy=[100, 200], layer=["Metal2", "text"], text="net"))
+    design.append(Text(xy=[300, 400], layer=["Metal2", "drawing"], text="note"))
+    writer = GdsWriter(Technology(), {})
+    writer.write_design(design, "case")
+    writer.write(tmp_path / "case.gds")
+    assert [(text, point.x, point.y) for text, point in labels(tmp_path / "case.gds", "case", "Metal2")] == \
+        [("net", 100, 200)]
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "case.gds"))
+    every = [s.text_string for i in layout.layer_indexes() for s in layout.cell("case").shapes(i).each(kdb.Shapes.STexts)]
+    assert every == ["net"]

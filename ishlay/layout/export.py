@@ -61,7 +61,7 @@ class GdsWriter:
             elif isinstance(item, Rect):
                 top.shapes(self.layer(*item.layer)).insert(_rect_box(item))
             elif isinstance(item, Text):
-                continue
+                self._text(top, item)
             else:
                 raise ExportError(f"cannot export {name} of type {type(item).__name__}")
         return top
@@ -85,6 +85,15 @@ class GdsWriter:
                 top.shapes(self.layer(*element.layer)).insert(_rect_box(element, item.xy))
             else:
                 raise ExportError(f"{item.name}: element of type {type(element).__name__} not exported")
+
+    def _text(self, top, item):
+        """A label on a text purpose names a net where it stands; laygo2's other texts are notes and are left out."""
+        name, purpose = item.layer
+        if purpose != "text":
+            return
+        label = kdb.Text(item.text, kdb.Trans(int(item.xy[0]), int(item.xy[1])))
+        label.size = 200
+        top.shapes(self.layer(name, "text")).insert(label)
 
     def _pin(self, top, pin):
         name = pin.layer[0]
