@@ -218,7 +218,9 @@ row on a resistor's end, to Q1's Via1 taps, which draw equal shares. The
 figure is the power-equivalent resistance, R/3 for a uniform strap fed from
 one end. The tests hold it to hand values of straight, bent, stacked and
 tapped bars, and within 1 % of the strap script's one-end figure on a plain
-strap. ``make straps`` fails when a group reaches 1 ohm.
+strap. ``make straps`` fails when a group reaches 1 ohm. The figures below
+are from ``make straps`` on 2026-12-25, as CI printed them for the
+commit that drew the blocks.
 
 .. list-table::
    :header-rows: 1

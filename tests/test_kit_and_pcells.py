@@ -124,3 +124,30 @@ def test_each_klayout_run_gets_its_own_temporary_folder(tmp_path, monkeypatch):
     assert first_existed and second_existed
     assert first != second
     assert not os.path.exists(first) and not os.path.exists(second)
+
+
+# VARIANTS ALREADY DRAWN
+def test_a_variant_already_drawn_is_read_and_a_changed_one_drawn_again(tmp_path, monkeypatch):
+    from ishlay.layout import pcell
+
+    first = pcell.generate("rppd", {"w": "0.5u", "l": "2u"}, "rppd_case", tmp_path)
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("klayout ran")
+
+    monkeypatch.setattr(pcell.subprocess, "run", refuse)
+    assert pcell.generate("rppd", {"w": "0.5u", "l": "2u"}, "rppd_case", tmp_path) == first
+    with pytest.raises(AssertionError, match="klayout ran"):
+        pcell.generate("rppd", {"w": "0.5u", "l": "3u"}, "rppd_case", tmp_path)
+
+
+def test_a_garbled_meta_is_drawn_again(tmp_path, monkeypatch):
+    from ishlay.layout import pcell
+
+    pcell.generate("rppd", {"w": "0.5u", "l": "2u"}, "rppd_case", tmp_path)
+    (tmp_path / "rppd_case.json").write_text("{not json")
+    calls = []
+    real = pcell.subprocess.run
+    monkeypatch.setattr(pcell.subprocess, "run", lambda *a, **k: calls.append(1) or real(*a, **k))
+    meta = pcell.generate("rppd", {"w": "0.5u", "l": "2u"}, "rppd_case", tmp_path)
+    assert calls == [1] and meta["params"] == {"w": "0.5u", "l": "2u"}
