@@ -242,7 +242,7 @@ def row_resistors(block, groups):
 
 
 # BUILD
-def build(block, ring_width, build_dir):
+def build(block, ring_width, build_dir, table=None):
     strange = sorted({d.model for d in block.devices} - set(ROUTED))
     if strange:
         raise ValueError(f"{block.name} holds {', '.join(strange)}, which this generator does not draw")
@@ -282,7 +282,7 @@ def build(block, ring_width, build_dir):
     natives = {meta["cell"]: meta["gds"] for meta in drawn.values()}
     arrays = {}
     for group, units in lna_block.mim_groups(block).items():
-        report = lna_block.draw_array(f"{CELL}_{group.lower()}", units, build_dir)
+        report = lna_block.draw_array(f"{CELL}_{group.lower()}", units, build_dir, table=table)
         tie = json.loads((out / f"{report['tie_cell']}.json").read_text())
         report["tie_height"] = tie["bbox"][1][1] - tie["bbox"][0][1]
         arrays[group] = (units, report)
@@ -837,7 +837,7 @@ def drawn_device(device, placed, segments, drawn, arrays, mims):
 
 def main():
     lna_block.command(CELL, lambda blocks, table, values, build_dir: build(
-        blocks[CELL], round(float(table["guard_ring"]["activ_width_um"]) * 1000), build_dir))
+        blocks[CELL], round(float(table["guard_ring"]["activ_width_um"]) * 1000), build_dir, table))
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ RAIL_NM = 2000  # the VSS rail under RBYP and its links up to the array's tie
 
 
 
-def build(block, build_dir):
+def build(block, table, build_dir):
     tech = Technology()
     placement = tech.grids["placement"]
     grid_nm = tech.params["grid_nm"]
@@ -30,7 +30,7 @@ def build(block, build_dir):
     groups = lna_block.mim_groups(block)
     if list(groups) != ["CBYP"]:
         raise lna_block.BlockError(f"lna_bypass draws one array, the block has {sorted(groups)}")
-    array = lna_block.draw_array("lna_bypass_c", groups["CBYP"], build_dir, block.rows, block.columns)
+    array = lna_block.draw_array("lna_bypass_c", groups["CBYP"], build_dir, block.rows, block.columns, table)
     damping = devices["RBYP"].size
     resistor = rppd.device(damping["w_um"], damping["l_um"], Path(build_dir) / "pcells")
     design = Design(name="lna_bypass", libname="ishlay")
@@ -94,7 +94,7 @@ def build(block, build_dir):
 
 
 def main():
-    lna_block.command("lna_bypass", lambda blocks, table, values, build_dir: build(blocks["lna_bypass"], build_dir))
+    lna_block.command("lna_bypass", lambda blocks, table, values, build_dir: build(blocks["lna_bypass"], table, build_dir))
 
 
 if __name__ == "__main__":

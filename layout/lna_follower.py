@@ -126,7 +126,7 @@ def build(block, lna_values, table, build_dir):
                    for purpose, v in purposes.items()}
     resistors = {name: rppd.device(devices[name].size["w_um"], devices[name].size["l_um"], pcells)
                  for name in RESISTORS}
-    arrays = {name: lna_block.draw_array(f"lna_follower_{name.lower()}", groups[name], build_dir)
+    arrays = {name: lna_block.draw_array(f"lna_follower_{name.lower()}", groups[name], build_dir, table=table)
               for name in ("CPD", "CREF")}
     design = Design(name="lna_follower", libname="ishlay")
 

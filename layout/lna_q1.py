@@ -112,7 +112,7 @@ def build(block, table, build_dir):
     groups = lna_block.mim_groups(block)
     if set(groups) - {"CDEG"}:
         raise ValueError(f"lna_q1 draws Cdeg alone, the block has {sorted(groups)}")
-    cdeg = lna_block.draw_array("lna_q1_cdeg", groups["CDEG"], build_dir) if groups else None
+    cdeg = lna_block.draw_array("lna_q1_cdeg", groups["CDEG"], build_dir, table=table) if groups else None
     design = Design(name="lna_q1", libname="ishlay")
 
     # PLACEMENT

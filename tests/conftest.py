@@ -29,3 +29,12 @@ def kit_drc_rules():
     """Rule values of the kit's DRC deck, read straight from the kit."""
     from ishlay import kit
     return json.loads(kit.drc_rules_file().read_text())["drc_rules"]
+
+
+def draw_side_by_side(*commands):
+    """Runs generator command lines at once, each into its own folder, and fails on any that exits non-zero."""
+    runs = [subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+            for command in commands]
+    for process in runs:
+        _, stderr = process.communicate(timeout=600)
+        assert process.returncode == 0, stderr

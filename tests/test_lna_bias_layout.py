@@ -1,6 +1,5 @@
 import json
 import re
-import subprocess
 import sys
 from collections import Counter
 
@@ -10,7 +9,7 @@ import pytest
 from ishlay import params
 from ishlay.layout import lna_block
 from ishlay.layout.tech import Technology
-from tests.conftest import ROOT, run
+from tests.conftest import ROOT, draw_side_by_side, run
 
 CHANGED_PMOS_W_UM = 20  # the committed core PMOS is 16 um wide
 SEGMENT_MOST_UM = 62.0  # the generator's longest segment
@@ -30,13 +29,7 @@ def drawn(tmp_path_factory):
     text = (ROOT / "cells" / "lna.toml").read_text()
     lna = changed / "lna.toml"
     lna.write_text(re.sub(r"(?m)^pmos_w_um = .*$", f"pmos_w_um = {CHANGED_PMOS_W_UM}", text))
-    runs = [subprocess.Popen(generate(committed), cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                             text=True),
-            subprocess.Popen(generate(changed, "--lna", str(lna)), cwd=ROOT, stdout=subprocess.PIPE,
-                             stderr=subprocess.PIPE, text=True)]
-    for process in runs:
-        _, stderr = process.communicate(timeout=600)
-        assert process.returncode == 0, stderr
+    draw_side_by_side(generate(committed), generate(changed, "--lna", str(lna)))
     return {"committed": (committed, params.LNA_PARAMS), "changed": (changed, lna)}
 
 

@@ -209,3 +209,12 @@ def test_export_writes_a_text_purpose_label_and_leaves_other_texts_out(tmp_path)
     layout.read(str(tmp_path / "case.gds"))
     every = [s.text_string for i in layout.layer_indexes() for s in layout.cell("case").shapes(i).each(kdb.Shapes.STexts)]
     assert every == ["net"]
+
+
+def test_the_arrays_take_their_strap_from_the_parameter_file_given(tmp_path):
+    text = (ROOT / "cells" / "primitives.toml").read_text()
+    changed = tmp_path / "primitives.toml"
+    changed.write_text(re.sub(r"(?m)^strap_um = .*$", "strap_um = 8.0", text, count=1))
+    result = draw(tmp_path, "lna_arrays", "--params", str(changed))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert json.loads((tmp_path / "gds" / "lna_cin.json").read_text())["strap_nm"] == 8000

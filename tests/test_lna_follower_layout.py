@@ -1,7 +1,6 @@
 import json
 import re
 import shutil
-import subprocess
 import sys
 
 import klayout.db as kdb
@@ -10,7 +9,7 @@ import pytest
 from ishlay import params
 from ishlay.layout import lna_block
 from ishlay.layout.tech import Technology
-from tests.conftest import ROOT, run
+from tests.conftest import ROOT, draw_side_by_side, run
 
 CHANGED_R2E_OHM = 30  # the committed R2E is 20 ohm
 MARKERS = ("EmWind", "PolyRes", "MIM")
@@ -34,13 +33,7 @@ def drawn(tmp_path_factory):
     lna.write_text(re.sub(r"(?m)^r2e_ohm = .*$", f"r2e_ohm = {CHANGED_R2E_OHM}", text))
 
     # both drawings at once, each in its own folder
-    runs = [subprocess.Popen(generate(committed), cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                             text=True),
-            subprocess.Popen(generate(changed, "--lna", str(lna)), cwd=ROOT, stdout=subprocess.PIPE,
-                             stderr=subprocess.PIPE, text=True)]
-    for process in runs:
-        _, stderr = process.communicate(timeout=600)
-        assert process.returncode == 0, stderr
+    draw_side_by_side(generate(committed), generate(changed, "--lna", str(lna)))
     return {"committed": (committed, params.LNA_PARAMS), "changed": (changed, lna)}
 
 

@@ -12,7 +12,6 @@ from ishlay import lna_devices, params
 
 ROOT = Path(__file__).resolve().parents[2]
 GRID_NM = params.GRID_NM
-ARRAY_STRAP_UM = 10.0  # the cmim_array's plate straps, narrowed on a small unit
 STRAP_STEP_NM = 2 * GRID_NM
 
 
@@ -92,10 +91,11 @@ def array_values(units, rows=None, columns=None, tie_um=None, table=None):
                                              "strap_um": strap, "tie_height_um": tie}})
 
 
-def draw_array(name, units, build_dir, rows=None, columns=None):
+def draw_array(name, units, build_dir, rows=None, columns=None, table=None):
     """Draws equal units as a cmim_array variant named name into build_dir/gds and returns its report, which holds
-    the GDS path under "gds" and the TOP, BOT and VSS pins under "pins"."""
-    report = _array_module().build(array_values(units, rows, columns), build_dir, name)
+    the GDS path under "gds" and the TOP, BOT and VSS pins under "pins". table is the primitives' parameter table
+    that the generator was given, for the strap and the tie."""
+    report = _array_module().build(array_values(units, rows, columns, table=table), build_dir, name)
     report["gds"] = str(Path(build_dir) / "gds" / f"{name}.gds")
     return report
 
