@@ -7,7 +7,7 @@ CELLS := hbt_array guard_ring rppd_pair hbt_mirror cmim_array shielded_strip
 BLOCKS := lna_bias lna_q1 lna_follower lna_cin lna_cb lna_cout lna_bypass
 
 .PHONY: all build tech sizing netlists benches layouts primitive-layouts block-layouts derivation checks check-ring check-strip straps signoff strip-z0 plates plates-check noisepar-report test
-.PHONY: update update-lna update-primitives clean ground-lead attempt mc node-caps
+.PHONY: update update-lna update-primitives clean ground-lead attempt mc node-caps crossings
 
 all: build checks signoff
 
@@ -136,7 +136,8 @@ plates-check: $(VENV)/installed
 	  --out cells/cmim_plates.toml --check
 
 # One sizing attempt judged on its own netlist at every corner and temperature without mismatch, written to
-# build/attempts/NAME with the worst figure of every row in summary.txt (doc/lna_sizing.rst). BENCHES names the
+# build/attempts/NAME with the worst figure of every row in summary.txt (doc/lna_sizing.rst), and its dc bench at
+# the crossings with their rows. BENCHES names the
 # benches run; the start-up attempts ran BENCHES="startup latch" (LNA notes, section Start-up). signoff sim exits
 # non-zero on a missed row, so its status is not read; a run that gives no figure shows as "not measured". It
 # takes about ten minutes on two cores, most of it in the ip3 bench; JOBS sets the cores of each signoff sim.
@@ -158,8 +159,27 @@ attempt: $(VENV)/installed
 	    --out $(BUILD)/attempts/$(NAME)/sim-$$bench-$$corner > $(BUILD)/attempts/$(NAME)/sim-$$bench-$$corner.log \
 	    || true; \
 	done; done
+	for corner in $(CROSSINGS); do \
+	  signoff sim signoff/lna_crossings.toml dc -j $(JOBS) --corner $$corner --samples 0 \
+	    -D cells=$(BUILD)/attempts/$(NAME) -D dc=$(BUILD)/attempts/$(NAME)/dc.sp \
+	    --out $(BUILD)/attempts/$(NAME)/crossing-$$corner > $(BUILD)/attempts/$(NAME)/crossing-$$corner.log || true; \
+	done
 	$(PYTHON) benches/attempt_summary.py $(if $(filter startup,$(BENCHES)),--devices) $(BUILD)/attempts/$(NAME)/sim-*/ \
 	  | tee $(BUILD)/attempts/$(NAME)/summary.txt
+	grep -h '^row [a-z_]*_crossings' $(BUILD)/attempts/$(NAME)/crossing-*.log | tee -a $(BUILD)/attempts/$(NAME)/summary.txt
+
+# The dc bench at the crossings of the transistor and passive corners (signoff/lna_crossings.toml), judged against
+# the supply and voltage rows there. signoff sim exits non-zero on a missed row; both crossings are run before the
+# target fails.
+CROSSINGS := cross_slow cross_fast
+
+crossings: $(VENV)/installed
+	mkdir -p $(BUILD)/crossings
+	status=0; for corner in $(CROSSINGS); do \
+	  signoff sim signoff/lna_crossings.toml dc --corner $$corner --samples 0 -j $(JOBS) \
+	    --out $(BUILD)/crossings/$$corner > $(BUILD)/crossings/$$corner.txt 2>&1 || status=1; \
+	  grep -v '^dc ' $(BUILD)/crossings/$$corner.txt; \
+	done; exit $$status
 
 # The Monte Carlo of every row with samples over MC_SAMPLES fixed seeds, outside CI, with its table of yield and
 # worst sample written into doc/lna.rst. A missed sample makes signoff sim exit non-zero, so its status is not read;

@@ -728,6 +728,18 @@ and a single bond wire cannot. The bisection stops at 1 nH / 2^8, about
 4 pH. Without a lead mu is at least 1.0059 (fast, -40 C), where both
 coupling capacitors make the ports nearly reflective.
 
+Crossings
+---------
+
+The specification's corners tie the MOS corner to the passives' corner
+(ss with wcs, ff with bcs). signoff/lna_crossings.toml adds two crossings,
+cross_slow (lv MOS ss and npn13G2 wcs against rppd and cap_cmim bcs) and
+cross_fast (the opposite), and judges the supply and the two voltage rows
+there at both supplies and both temperature ends. ``make crossings`` runs
+the dc bench at both with ``signoff sim`` and fails on a missed row. A
+corner of signoff/lna.toml would run every row at it, which the CI time
+does not allow, so the other benches are run at the crossings by hand.
+
 Sizing
 ------
 
