@@ -7,7 +7,7 @@ CELLS := hbt_array guard_ring rppd_pair hbt_mirror cmim_array shielded_strip
 BLOCKS := lna_bias lna_q1 lna_follower lna_cin lna_cb lna_cout lna_bypass
 
 .PHONY: all build tech sizing netlists benches layouts primitive-layouts block-layouts derivation checks check-ring check-strip straps signoff strip-z0 plates plates-check noisepar-report test
-.PHONY: update update-lna update-primitives clean ground-lead attempt mc node-caps crossings
+.PHONY: update update-lna update-primitives clean ground-lead attempt mc node-caps crossings on-blocks
 
 all: build checks signoff
 
@@ -27,7 +27,7 @@ tech: $(VENV)/installed
 # SIZING
 # The LNA's parameters follow from the attempt's choices, the specification and the kit's device data. The
 # committed cells/lna.toml is compared with this one by signoff's rebuilt check.
-ATTEMPT ?= sizing/power_up.toml
+ATTEMPT ?= sizing/sink_reference5.toml
 
 sizing: $(VENV)/installed
 	mkdir -p $(BUILD)/cells
@@ -196,6 +196,11 @@ mc: $(VENV)/installed
 # extractions, beside the sizing model's (doc/lna.rst, section Block layouts)
 node-caps: $(VENV)/installed
 	$(PYTHON) benches/node_caps.py --netlists $(BUILD)/signoff/lna/netlists
+
+# the schematic's top cell over the blocks' extracted netlists of the last signoff run, for the benches on the
+# blocks' extraction (doc/lna.rst, section On the blocks' extraction)
+on-blocks: $(VENV)/installed
+	$(PYTHON) benches/on_blocks.py --netlists $(BUILD)/signoff/lna/netlists --out $(BUILD)/onblocks
 
 # the largest inductance between the LNA's VSS pin and ground that keeps it stable (doc/lna.rst, Ground)
 ground-lead: $(VENV)/installed

@@ -89,7 +89,7 @@ def spice_line(device):
     if device.model == "npn13G2":
         return (f"X{device.name} {nodes} npn13G2 Nx={size['nx']} le={lna_devices.NPN_LE_UM:g}u "
                 f"we={lna_devices.NPN_WE_UM:g}u")
-    if device.model in ("rppd", "rsil"):
+    if device.model in ("rppd", "rsil", "rhigh"):
         return f"X{device.name} {nodes} {device.model} w={size['w_um']:g}u l={size['l_um']:g}u b=0"
     if device.model == "cap_cmim":
         return f"X{device.name} {nodes} cap_cmim w={size['w_um']:.3f}u l={size['l_um']:.3f}u"

@@ -200,6 +200,14 @@ Where a row or an entry itself is missed, its own pending row says so.
        holds its post script to a polynomial of known IIP3.
      - covered; the row itself misses (-6.23 dBm at slow and -40 C) and is
        pending
+   * - 9
+     - Supply over its row where slow transistors meet fast passives
+     - minor
+     - 6.53 mA at cross_slow
+     - make crossings
+     - sink's reference partly PTAT, rhigh in its emitter
+     - idd_crossings, signoff/lna_crossings.toml
+     - met (5.62 mA)
 
 Cases from a second review of the plan
 --------------------------------------

@@ -2,11 +2,14 @@ LNA
 ===
 
 The LNA is a common-base input stage Q1 with an emitter follower Q2 whose
-sink is an active pull-down. The sink is biased from a core whose current is
-an lv NMOS's Vgs over rppd, which holds its value over the process corners,
-and Q1 from a PTAT core with 0.4 of its current from that threshold core,
-each core with a MOS start-up and a power-up network that keeps every lv
-device inside its window while VDD rises. It covers 1 to 6 GHz from 2.5 V.
+sink is an active pull-down. Two cores set the currents, a PTAT core and a
+core whose current is an lv NMOS's Vgs over rppd, each with a MOS start-up
+and a power-up network that keeps every lv device inside its window while
+VDD rises. Q1 takes 0.6 of its current from the PTAT core and 0.4 from the
+threshold core. The sink takes the same mix the other way round, and its
+own reference has rhigh in its emitter, so that its current follows
+neither the transistor nor the resistor corner. It covers 1 to 6 GHz from
+2.5 V.
 This note describes the schematic (cells/lna.spice), which ishlay/sizing
 sizes, ishlay/lna_devices.py turns into devices and cells/write_netlists.py
 writes. The sizing study that chose its values is in the LNA sizing notes.
@@ -68,14 +71,14 @@ decks' device lists against the blocks.
      - nets of the top cell on its ports
    * - lna_bias
      - BASE SREF VDD VSS
-     - both cores with their start-ups (MP1, RD1, QB0 to QB2, RP, MP2, RD2,
-       QA, MP3, RS1, RS2, RU, MNK, QS; the threshold core's MP1S, RD1S, QFS,
-       RPS, MNS, MP2S, RD2S and its start-up with the trailing S), Q1's
-       replica leg (MPR, MPRT, QR, RER, RBB), the sink's reference PMOS MPS,
-       and the power-up network (CPG0 and CPG1, CPGS0 to CPGS4, CVSD0,
-       CVD2S0, CVSDS0, RPB1, RPB2, QPB); 47 devices
-     - b1 (Q1's base line, RBB's far end and QPB's emitter), sr (MPS's
-       drain), VDD, VSS
+     - both cores with their start-ups (MP1, RD1, QB0 to QB5, RP, MP2, RD2,
+       QA and QA1, MP3, RS1, RS2, RU, MNK, QS; the threshold core's MP1S,
+       RD1S, QFS, RPS, MNS, MP2S, RD2S and its start-up with the trailing
+       S), Q1's replica leg (MPR, MPRT, QR, RER, RBB), the sink's reference
+       PMOS devices MPSP and MPS, and the power-up network (CPG0 and CPG1,
+       CPGS0 to CPGS2, CVSD0, CVD2S0, CVSDS0, RPB1, RPB2, QPB); 50 devices
+     - b1 (Q1's base line, RBB's far end and QPB's emitter), sr (the drains
+       of MPSP and MPS), VDD, VSS
    * - lna_q1
      - BASE X1 C1 VDD VSS
      - Q1 (the hbt_array), RE, RDEG with CDEG0 (one unit of 18.255 um), RL
@@ -83,7 +86,9 @@ decks' device lists against the blocks.
    * - lna_follower
      - C1 SREF OUT VDD VSS
      - Q2 (Nx = 8), R2E, RC2, CPD0 and CPD1, RSD, RISO, the sink (the
-       hbt_mirror, SINK), CREF0 and CREF1 (units of 25.82 um)
+       hbt_mirror, SINK, its own reference on its outputs), the sink's
+       reference QRS with RRS (rppd, a mirror unit's size) and RHS (rhigh,
+       2.2 kohm), CREF0 and CREF1 (units of 25.82 um)
      - c1, sr, e2 (the follower's output), VDD, VSS
    * - lna_cin
      - TOP BOT VSS
@@ -116,8 +121,8 @@ top cell only has to place and wire them. Every generator calls ``blocks``
 in ishlay/lna_devices.py through ishlay/layout/lna_block.py, so every device
 is drawn at the size that the netlist holds, and a test of each generator
 changes one value of a copy of cells/lna.toml and finds the drawn device
-changed with it. Devices are the kit's PCells (npn13G2, rppd, sg13_lv_pmos,
-sg13_lv_nmos, cmim, ptap1, ntap1) and the primitives hbt_array and
+changed with it. Devices are the kit's PCells (npn13G2, rppd, rhigh,
+sg13_lv_pmos, sg13_lv_nmos, cmim, ptap1, ntap1) and the primitives hbt_array and
 hbt_mirror, placed whole. Each group of equal MIM units is a cmim_array
 variant with the block's rows and columns, named after its block
 (lna_q1_cdeg, lna_bias_cpgs and so on); the strap narrows to half a unit on
@@ -133,7 +138,8 @@ a small one. Everything is drawn with laygo2 (layout/FALLBACK.md).
    * - lna_bias
      - layout/lna_bias.py
      - VDD (Metal3 rail, top), VSS (Metal3 rail over the ring, bottom),
-       BASE (a 3 um Metal3 bar) and SREF (Metal3), both on the right edge
+       both along the whole block, BASE (a 3 um Metal3 bar) and SREF
+       (Metal3), both on the right edge
      - one ptap ring around the block, the arrays' ties inside it, the PMOS
        in one NWell tied to VDD by an ntap strip
    * - lna_q1
@@ -175,6 +181,16 @@ ring, which put 28 fF on this node (17 fF of it to VSS) and cost 1.1 dB of
 S21 at the slow corner, 85 C and 6 GHz, with the other blocks on their
 schematics. The collector's own resistance is in series with a current
 source, so the strap alone carries it.
+
+In the follower the sink's own reference stands in the band above the
+hbt_mirror, right of the iref column that rises between CPD and CREF: QRS,
+then RRS and RHS upright. QRS's collector reaches the iref column on
+Metal2, its emitter (the PCell's Metal2 pad) RRS's lower end, RRS's upper
+end RHS's, and RHS's lower end drops on Metal1 onto the hbt_mirror's ring.
+QRS's base runs on Metal3 over the iref column and RISO into the sb
+column. The hbt_mirror's IREF bus is bridged on Metal3 onto its IOUT bus,
+and the iref column starts above the mirror, apart from the reference
+column inside it.
 
 In the bias block the current-setting resistors (RP, RPS and RER, one
 segment each) stand in the device row beside the transistor whose emitter
@@ -278,14 +294,16 @@ from the blocks' extraction of ``signoff run signoff/lna.toml`` on
 On the blocks' extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The top cell is drawn in the next step, so the benches were run once on the
-schematic's top cell over the blocks' extracted netlists: each block's
-subcircuit is its extraction from the run above, and the HBTs that the dc,
-startup and latch decks probe carry their schematic paths again (Q1's two
-devices and the sink's under a subcircuit of their own). This assembly was
-made for the study and is not committed, and no row is judged on it. The
-top cell adds the wiring between the blocks, so these figures leave that
-out. Without mismatch, against the schematic at the same point:
+The top cell is drawn in the next step, so the benches are run on the
+schematic's top cell over the blocks' extracted netlists: ``make
+on-blocks`` writes build/onblocks/lna.spice from the blocks' extraction of
+the last signoff run (benches/on_blocks.py) with a dc deck of the supply
+alone, and ``signoff sim signoff/lna_crossings.toml BENCH -D
+cells=build/onblocks -D dc=build/onblocks/dc.sp`` runs a bench on it. No
+row is judged on it, and the top cell adds the wiring between the blocks,
+so these figures leave that out. Without mismatch, against the schematic
+at the same point, from such runs on 2026-12-25 on the committed point's
+blocks (the signoff run of section Results):
 
 .. list-table::
    :header-rows: 1
@@ -298,45 +316,56 @@ out. Without mismatch, against the schematic at the same point:
      - S11 schematic
      - S11 blocks
    * - slow, 85 C
-     - 11.98 dB
-     - 10.97 dB
-     - 4.46 dB
-     - 4.91 dB
+     - 12.15 dB
+     - 11.12 dB
+     - 4.45 dB
+     - 4.90 dB
      - -16.3 dB
      - -12.4 dB
    * - slow, -40 C
-     - 13.34 dB
-     - 12.41 dB
-     - 3.07 dB
-     - 3.41 dB
+     - 13.50 dB
+     - 12.56 dB
+     - 3.06 dB
+     - 3.40 dB
      - -13.6 dB
      - -11.5 dB
    * - tt, 85 C
-     - 13.07 dB
-     - 12.13 dB
-     - 4.19 dB
-     - 4.60 dB
+     - 13.27 dB
+     - 12.32 dB
+     - 4.17 dB
+     - 4.59 dB
      - -14.4 dB
      - -12.3 dB
    * - fast, -40 C
-     - 14.96 dB
-     - 14.16 dB
-     - 2.74 dB
-     - 3.03 dB
+     - 15.11 dB
+     - 14.30 dB
+     - 2.73 dB
+     - 3.01 dB
      - -11.0 dB
      - -10.7 dB
 
-The supply current moved by 0.2 % (5.177 mA against 5.186 mA at tt and
-27 C), and mu stays above 1.006 everywhere. Taking one block's extraction
-at a time into the schematic, at the slow corner and 85 C, lna_q1 costs
+The same runs on power_up's blocks, drawn and extracted from the commit
+before the sink's own reference, read S21 0.14 to 0.19 dB lower at these
+points, the noise figure 0.01 dB higher, and S11 the same to 0.01 dB.
+At the nine points of the specification's corners the committed blocks
+meet every row that power_up's met. The noise figure misses its row on
+both at the slow corner and 85 C and at tt and 85 C (4.60 dB on
+power_up's), and mu stays above 1.006 on both. The supply on the blocks
+reads 5.60 mA at most at cross_slow (2.625 V, 85 C) and 4.82 mA at
+cross_fast, where power_up's blocks drew 6.52 mA.
+
+The study of power_up's blocks that first made this assembly (its
+assembly script was not kept) found the supply moved by 0.2 % (5.177 mA
+against 5.186 mA at tt and 27 C). Taking one block's extraction at a time
+into power_up's schematic, at the slow corner and 85 C, lna_q1 costs
 0.50 dB of S21 and 0.18 dB of NF, lna_follower 0.38 dB and 0.04 dB, and
 lna_cin 0.12 dB and 0.15 dB, the plate capacitance that the sizing model
 holds and the schematic does not; the bias, Cb, Cout and the bypass move
 neither by 0.03 dB. Of lna_q1's share of NF, 0.09 dB goes with its
 extracted wire resistance and 0.06 dB with the 33 fF between the emitter
-plate and the base fingers. The noise row, already within 0.04 dB at this
-point on the schematic, misses by 0.41 dB on the blocks, S21 keeps
-0.97 dB and S11 0.67 dB at the fast corner and -40 C (section Open items).
+plate and the base fingers. On the committed blocks the noise row, within
+0.05 dB at this point on the schematic, misses by 0.40 dB, S21 keeps
+1.12 dB and S11 0.67 dB at the fast corner and -40 C (section Open items).
 
 Magic joins all of an npn13G2's emitter current to its net at one point,
 which a label on the net sets. Without one, Q1's emitter read 3.6 ohm from
@@ -441,12 +470,16 @@ Bias
 ----
 
 Two cores give the currents (ishlay/lna_devices.py, bias_core). Q1's is a
-delta-VBE core. In it, QA (one device of 2 emitters) and QB (three devices of 8) run at
-equal currents set by a PMOS mirror (MP1, MP2), so their VBE difference of
-VT ln 12 lies across RP, and the current is VT ln 12 over RP. The emitter
-ratio of 12 and the size of QA were chosen after a trial with a ratio of 8
-and single 1x and 8x devices gave a supply-current spread of 6.7 % one sigma
-over the 20 samples at tt and 27 C.
+delta-VBE core. In it, QA (two devices of 2 emitters) and QB (six devices
+of 8) run at equal currents set by a PMOS mirror (MP1, MP2), so their VBE
+difference of VT ln 12 lies across RP, and the current is VT ln 12 over RP.
+The emitter ratio of 12 and the size of QA were chosen after a trial with a
+ratio of 8 and single 1x and 8x devices gave a supply-current spread of
+6.7 % one sigma over the 20 samples at tt and 27 C. The pair is drawn twice
+(pair_units = 2) since the sink takes 0.6 of its reference from this core:
+with one pair its VBE mismatch gave the supply a sigma of 0.19 mA at the
+fast corner and 85 C, with two 0.13 mA (LNA sizing notes, section
+Crossings of the corners).
 
 - Q1's core has RP of 2.5 kohm rppd, so its current is proportional to
   absolute temperature over the rppd sheet resistance (26.6 uA at tt and
@@ -457,11 +490,13 @@ over the 20 samples at tt and 27 C.
   MNS's drain, feeds RPS from the PMOS diode MP1S through RD1S (12 kohm),
   so the current is Vgs over RPS (27.3 uA at tt and 27 C). The NMOS
   threshold rises at the ss corner about as much as rppd rises at wcs, so
-  the current moves between 0.946 (fast, 85 C) and 1.047 (slow, -40 C) of
-  its typical value, where Q1's PTAT core moves between 0.71 and 1.32.
-  MP2S feeds MNS through RD2S. The start-up is the delta-VBE core's, with
-  QSS beside QFS on RD1S's lower end. The LNA sizing notes give the laws
-  at the corners.
+  over the specification's corners the current moves between 0.946 (fast,
+  85 C) and 1.047 (slow, -40 C) of its typical value, where Q1's PTAT core
+  moves between 0.71 and 1.32. With a slow NMOS over fast rppd both terms
+  move the same way, and the current rises by about 30 % (section
+  Crossings). MP2S feeds MNS through RD2S. The start-up is the delta-VBE
+  core's, with QSS beside QFS on RD1S's lower end. The LNA sizing notes
+  give the laws at the corners.
 - MPR, a PMOS of Q1's core, and MPRT, a PMOS of the threshold core, feed
   the replica QR (one emitter) with Q1's current over 20, 0.6 of it from
   MPR and 0.4 from MPRT. Q1's current therefore reads 0.842 of its typical
@@ -470,8 +505,23 @@ over the 20 samples at tt and 27 C.
   the slow corner gains more than the noise figure loses. QR's emitter
   resistor is 20 RE, so Q1 runs at 20 times the replica's current at the
   same current density.
-- MPS, a PMOS of the threshold core, feeds the sink's reference through
-  RSD (2 kohm), and the hbt_mirror multiplies it by 14.
+- MPSP, a PMOS of Q1's core, and MPS, a PMOS of the threshold core, feed
+  the sink's reference through RSD (2 kohm), 0.6 of it from MPSP and 0.4
+  from MPS. The reference is QRS, a device of the hbt_mirror's size beside
+  it, whose emitter returns through a mirror unit's rppd (RRS) and 2.2 kohm
+  of rhigh (RHS), and the hbt_mirror's own reference joins its fourteen
+  outputs. The gain from QRS's current to the sink's is about fifteen times
+  (R_unit + RHS) / R_unit, 38.9 at tt and 27 C. rhigh moves 25 % with the
+  resistor corner where rppd moves 10 %, so the gain rises with the sheet
+  resistance that divides both cores' voltages, and the sink's current
+  follows the resistor corner no more. The PTAT share rises with
+  temperature where the threshold core and rhigh fall. On the netlist the
+  sink then reads between 0.940 (slow, 85 C) and 1.025 (slow, -40 C) of its
+  value at tt and 27 C over the specification's corners, and 1.02 to 1.07
+  times its value at the slow corner at the crossing cross_slow, where the
+  threshold core alone gave 1.28 to 1.31 (operating points of the committed
+  netlist and of power_up's, LNA sizing notes, section Crossings of the
+  corners).
 - The PMOS devices are 16 um by 4 um for a core's unit. The mirror outputs'
   widths follow from the current ratios, with each finger (at most 4 um)
   on the 5 nm grid. Drop resistors (RD1, RD2, RSD and the
@@ -479,10 +529,10 @@ over the 20 samples at tt and 27 C.
   keep the cores' HBTs below 1.5 V of VCE.
 
 The sizing's bias closure simulates the written netlist at tt and 27 C and
-scales MPR, MPRT and MPS so that Q1 and Q2 carry the planned currents. The mirror
-outputs need 3.0 % and 2.1 % more width than the ratio alone gives, because
-their drains sit at other voltages than the core's diode and their finger
-counts differ.
+scales MPR and MPRT, and MPSP and MPS, so that Q1 and Q2 carry the planned
+currents. The mirror outputs need 3.0 % and 2.7 % more width than the
+ratio alone gives, because their drains sit at other voltages than the
+core's diode and their finger counts differ.
 
 Start-up
 --------
@@ -517,12 +567,17 @@ The power-up network ([power_up] of cells/lna.toml, written by
 supply rises, so that their drains follow it:
 
 - CPG (2.5 pF, two cap_cmim units) from Q1's core's gate line pg to VSS
-  and CPGS (6 pF, five units) from the threshold core's pgS to VSS. With
+  and CPGS (3.6 pF, three units) from the threshold core's pgS to VSS. With
   the devices' gate capacitance to VDD they divide the ramp, so each line
   lags VDD by about half of it, every PMOS conducts during the ramp, and
   MP1's diode then pulls its line back. With larger MIM the lines lag
   further: 4 pF on pg took MP1, MP2 and MP3 to 1.66 V at tt and 85 C, and
   8 pF on pgS raised the settle error to 0.7 % (study runs, not kept).
+  power_up had 6 pF on pgS, where MPS's gate was six times what the
+  committed MPS has. On a copy of the netlist with the sink's reference
+  split between the cores, 6 pF took the threshold core's PMOS devices to
+  1.72 V during the 10 ns ramp, and 3.6 pF to 1.49 V (study runs, not
+  kept).
 - QPB, an npn13G2 from VDD with its base on a tap at 0.8 of VDD (RPB1 and
   RPB2, 150 kohm of rppd in all, about 17 uA), charges Cb while VDD rises.
   At the operating point its base sits only 0.08 V (slow, 85 C) to 0.41 V
@@ -736,9 +791,59 @@ The specification's corners tie the MOS corner to the passives' corner
 cross_slow (lv MOS ss and npn13G2 wcs against rppd and cap_cmim bcs) and
 cross_fast (the opposite), and judges the supply and the two voltage rows
 there at both supplies and both temperature ends. ``make crossings`` runs
-the dc bench at both with ``signoff sim`` and fails on a missed row. A
-corner of signoff/lna.toml would run every row at it, which the CI time
-does not allow, so the other benches are run at the crossings by hand.
+the dc bench at both with ``signoff sim`` and fails on a missed row, and CI
+runs it after the LNA's sign-off. A corner of signoff/lna.toml would run
+every row at it, which the CI time does not allow, so the other benches are
+run at the crossings by hand.
+
+With the sink's reference of power_up, a threshold core alone, the supply
+read 6.53 mA at cross_slow (2.625 V, -40 C), over its row, because a slow
+NMOS over fast rppd raises that core's current by about 30 %. The
+committed point takes 0.6 of the sink's reference from the PTAT core and
+gives the sink a reference of its own with rhigh in its emitter (section
+Bias). The table gives its figures at the crossings on the schematic, from
+``make crossings`` and ``signoff sim signoff/lna_crossings.toml BENCH
+--corner CROSSING`` for sp, noise and ip3 on 2026-12-25, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - cross_slow
+     - cross_fast
+   * - supply, most of 2.375 and 2.625 V, -40 and 85 C
+     - 5.61 mA (2.625 V, 85 C)
+     - 4.84 mA (2.625 V, 85 C)
+   * - VCE, largest
+     - 1.320 V (2.625 V, -40 C)
+     - 1.447 V (2.625 V, -40 C)
+   * - lv device's largest voltage
+     - 1.500 V (2.625 V, -40 C)
+     - 1.512 V (2.625 V, -40 C)
+   * - S11, worst
+     - -10.85 dB (-40 C)
+     - -13.97 dB (-40 C)
+   * - S21, least
+     - 12.67 dB (85 C)
+     - 13.74 dB (85 C)
+   * - mu, least
+     - 1.0067 (-40 C)
+     - 1.0098 (-40 C)
+   * - NF, worst
+     - 4.32 dB (85 C)
+     - 4.10 dB (85 C)
+   * - IIP3, least
+     - -3.56 dBm (85 C)
+     - -5.70 dBm (-40 C)
+
+Every row but IIP3 holds at both crossings. IIP3 misses its row at
+cross_fast (-5.70 dBm at -40 C, -5.08 dBm at 27 C), where Q1 runs at its
+least current (fast NMOS and slow rppd lower both cores' currents) and RL
+at its largest, so the follower sees the most swing. power_up's netlist
+read -6.07 dBm there (``signoff sim`` on 2026-12-25). The specification
+names no such corner, and the miss is listed in signoff/pending. On the
+blocks' extraction the supply reads 5.60 mA at most at cross_slow and
+4.82 mA at cross_fast (section On the blocks' extraction).
 
 Sizing
 ------
@@ -748,8 +853,10 @@ the LNA specification table, the kit's device data and the MIM arrays' plate
 capacitance (cells/cmim_plates.toml), and writes cells/lna.toml (``make
 sizing``, which ``make build`` runs, and signoff's rebuilt check compares
 with the committed file). The committed point is
-sizing/threshold_knee2.toml, chosen from twenty-eight attempts in the LNA
-sizing notes.
+sizing/sink_reference5.toml, threshold_knee2's sizing (chosen from
+twenty-eight attempts in the LNA sizing notes) with the power-up network
+and the sink's reference that the crossings asked for (LNA sizing notes,
+section Crossings of the corners).
 
 - Device data come from ngspice's own VBIC. An operating point of one
   npn13G2 gives gm, g_pi, the capacitances and the intrinsic base
@@ -767,22 +874,25 @@ sizing notes.
   follower's sink, and Q2's base and emitter resistance, base shot noise and
   R2E at the follower's input, each carried to RFOUT through the same nodes.
 - Each core's current is read from the drawn core at every corner and
-  temperature. The sink follows the threshold core's law, and Q1 and its
-  replica a mix of 0.6 of the PTAT core's law and 0.4 of the threshold
-  core's.
+  temperature, and at the crossing cross_slow. Q1 and its replica follow a
+  mix of 0.6 of the PTAT core's law and 0.4 of the threshold core's, and the
+  sink the same mix the other way round times the law of its gain, which a
+  deck of the sink's own reference and one output unit gives at each
+  corner.
 - Q1's current is the largest that keeps S11 with the plate capacitance
   0.3 dB inside its row at tt and 27 C and at the fast corner at -40 C and
   85 C. More current lowers the input impedance below 50 ohm and raises gm,
   so it buys noise figure until S11 stops it.
 - RL is the largest that leaves Q1 0.55 V of VCE and each of the sink's
-  output devices 0.51 V at every corner and temperature (490 ohm). The
+  output devices 0.51 V at every corner and temperature (500 ohm). The
   sink's devices bind, at the slow corner and -40 C, and 0.04 V more for
   them (threshold_knee) raised IIP3 at the slow corner and 85 C by 0.5 dB
   and took the noise figure within 0.004 dB of its row. S21 at 6 GHz, slow
-  and 85 C asks for 430 ohm or more to stay 2 dB above its row.
+  and 85 C asks for 410 ohm or more to stay 2 dB above its row.
 - The sink takes what the supply row leaves at the fast corner and 85 C,
   less 0.8 mA (LNA sizing notes, section Supply margin from the Monte
-  Carlo), 3.46 mA at tt and 27 C.
+  Carlo), and at cross_slow, less 0.2 mA, 3.62 mA at tt and 27 C. The
+  fast corner binds it.
 - RC2 keeps Q2 0.1 V below the VCE row at the fast corner and 85 C, and at
   least the attempt's 140 ohm of pull-down drive, which the two-tone runs of
   the sizing study found near the best for the larger sink.
@@ -792,12 +902,14 @@ sizing notes.
   prints S11 with and without the plate capacitance at every corner and
   temperature from a deck of its own (ishlay/sizing/plates.py), because the
   schematic holds kit devices only. For the committed point S11 with the
-  plates is -10.35 dB at worst (fast, -40 C, 6 GHz), against -10.98 dB
-  without them.
+  plates is -10.35 dB at worst (fast, -40 C, 6 GHz), against -10.99 dB
+  without them. The supply at cross_slow must also stay 0.2 mA below the
+  row on the drawn netlist (5.61 mA).
 
 tests/test_sizing.py holds the model within 0.3 dB of ngspice on the
-committed netlist at 3.5 GHz, tt and 27 C. The run of the committed point
-read S21 16.17 dB and NF 3.51 dB, against the model's 16.32 dB and 3.47 dB.
+committed netlist at 3.5 GHz, tt and 27 C. Its functions, run on the
+committed point on 2026-12-25, read S21 16.38 dB and NF 3.50 dB from
+ngspice, against the model's 16.52 dB and 3.46 dB.
 The model leaves out the bias network's noise (the cores, the PMOS mirrors
 and RISO).
 
@@ -926,11 +1038,17 @@ dc, 69 sp, 69 noise, 9 ip3, 9 startup, 9 lead, 3 lead_noise, 3 lead_ip3 and
 Results
 -------
 
-From ``signoff run signoff/lna.toml -j 4`` on the working tree on
-2026-12-25, the run that first judged the drawn blocks. It ended in
-SIGNOFF OPEN, every block passing drc, lvs and pex, and the rows on the
-schematic read exactly as in the run of 2026-12-24 below, because the
-netlist did not change (its spec check took 836 s on four cores).
+From ``signoff run signoff/lna.toml -j 5`` on the working tree on
+2026-12-25 at the committed point sink_reference5, on the schematic, at
+reltol 1e-5 with rshunt=1e12 (section Monte Carlo). It took 18 min 41 s of
+wall time on five cores beside other runs (an earlier run of the same
+netlist with ``-j 6``, 12 min 31 s, read every row the same) and ended in
+SIGNOFF OPEN, with every block passing drc, lvs and pex and every row of
+the LNA open, because the top cell is not drawn. The specification's rows with mismatch run their 20
+samples at tt at -40, 27 and 85 C, so signoff/lna.toml adds rows of our
+own: idd_fast_mismatch (the supply current with 20 samples at the fast
+corner), vce_corners (VCE at every corner and temperature) and latch (the
+forced starts).
 
 .. list-table::
    :header-rows: 1
@@ -943,22 +1061,22 @@ netlist did not change (its spec check took 836 s on four cores).
      - wiring
    * - lna_bias
      - pass
-     - pass, 47 devices and 4 ports
-     - pass, rc, 820 wire resistors
-     - 24,140 um2
-     - 1106.9 fF
+     - pass, 50 devices and 4 ports
+     - pass, rc, 698 wire resistors
+     - 23,535 um2
+     - 1032 fF
    * - lna_q1
      - pass
      - pass, 6 devices and 5 ports
-     - pass, rc
+     - pass, rc, 49 wire resistors
      - 5,372 um2
      - 150.2 fF
    * - lna_follower
      - pass
-     - pass, 43 devices and 5 ports
-     - pass, rc, 301 wire resistors
-     - 11,038 um2
-     - 277.8 fF
+     - pass, 46 devices and 5 ports
+     - pass, rc, 242 wire resistors
+     - 11,526 um2
+     - 294 fF
    * - lna_cin
      - pass
      - pass, 12 devices and 3 ports
@@ -987,19 +1105,6 @@ netlist did not change (its spec check took 836 s on four cores).
 The wiring column is signoff's sum of extracted capacitance, most of it the
 MIM plates' capacitance to VSS, which the kit's cap_cmim model leaves out.
 
-From ``signoff run signoff/lna.toml -j 6`` on the working tree on
-2026-12-24 at the committed point power_up, on the schematic, at reltol
-1e-5 with rshunt=1e12 (section Monte Carlo). It took 12 min 37 s of wall
-time on six cores and ended in SIGNOFF OPEN: every row waits for the
-layout. A run before rshunt was added read every figure below the same to
-the digits given, but for the startup row's 0.0026 %. The
-specification's rows with mismatch run their 20 samples at tt at -40, 27
-and 85 C, so signoff/lna.toml adds rows of our own: idd_fast_mismatch (the
-supply current with 20 samples at the fast corner), vce_corners (VCE at
-every corner and temperature) and latch (the forced starts). The mismatch
-samples differ from the earlier point's, because the netlist holds more
-devices, so the sampled worst figures moved by up to 0.28 dB.
-
 .. list-table::
    :header-rows: 1
 
@@ -1010,109 +1115,105 @@ devices, so the sampled worst figures moved by up to 0.28 dB.
      - margin
    * - s11
      - -10 dB
-     - -11.89 dB
-     - tt, -40 C, sample 15
-     - 1.89 dB
+     - -12.11 dB
+     - tt, -40 C, sample 16
+     - 2.11 dB
    * - s21
      - 10 dB
-     - 12.28 dB
-     - tt, 85 C, sample 12
-     - 2.28 dB
+     - 12.59 dB
+     - tt, 85 C, sample 18
+     - 2.59 dB
    * - nf
      - 4.5 dB
-     - 4.27 dB
-     - tt, 85 C, sample 17
-     - 0.23 dB
+     - 4.24 dB
+     - tt, 85 C, sample 8
+     - 0.26 dB
    * - idd
      - 6 mA
-     - 5.34 mA
-     - tt, -40 C, sample 15
-     - 0.66 mA
+     - 5.43 mA
+     - tt, 85 C, sample 16
+     - 0.57 mA
    * - vce
      - 1.5 V
-     - 1.319 V
-     - tt, -40 C, sample 17
-     - 0.181 V
+     - 1.301 V
+     - tt, -40 C, sample 10
+     - 0.199 V
    * - mos_v
      - 1.6 V
-     - 1.494 V
+     - 1.509 V
      - fast, -40 C
-     - 0.106 V
+     - 0.091 V
    * - stability
      - 1
-     - 1.0059
+     - 1.0061
      - fast, -40 C
-     - 0.0059
+     - 0.0061
    * - iip3
      - -5 dBm
-     - -4.82 dBm
+     - -4.80 dBm
      - slow, -40 C
-     - 0.18 dB
+     - 0.20 dB
    * - startup
      - 5 %
-     - 0.0024 %
-     - fast, 85 C, 10 ns ramp (the sink)
-     - 5.00 %
+     - 1.47 %
+     - slow, -40 C
+     - 3.53 %
    * - startup_mos_v
      - 1.6 V
-     - 1.494 V
-     - fast, -40 C, 10 ns ramp (MP2 at its operating point)
-     - 0.106 V
+     - 1.518 V
+     - slow, 85 C
+     - 0.082 V
    * - s11_lead
      - -10 dB
-     - -11.10 dB
+     - -11.08 dB
      - fast, -40 C
-     - 1.10 dB
+     - 1.08 dB
    * - s21_lead
      - 10 dB
-     - 12.00 dB
+     - 12.16 dB
      - slow, 85 C
-     - 2.00 dB
+     - 2.16 dB
    * - stability_lead
      - 1
-     - 1.0059
+     - 1.0062
      - fast, -40 C
-     - 0.0059
+     - 0.0062
    * - nf_lead
      - 4.5 dB
-     - 4.46 dB
+     - 4.45 dB
      - slow, 85 C
-     - 0.04 dB
+     - 0.05 dB
    * - iip3_lead
      - -5 dBm
-     - -4.81 dBm
+     - -4.79 dBm
      - slow, -40 C
-     - 0.19 dB
+     - 0.21 dB
    * - idd_fast_mismatch (own)
      - 6 mA
-     - 5.49 mA
-     - fast, 27 C, sample 15
-     - 0.51 mA
+     - 5.57 mA
+     - fast, 85 C, sample 16
+     - 0.43 mA
    * - vce_corners (own)
      - 1.5 V
-     - 1.415 V
+     - 1.416 V
      - fast, -40 C (QB)
-     - 0.085 V
+     - 0.084 V
    * - latch (own)
      - 5 %
-     - 0.55 %
-     - slow, 85 C, over-driven start (QFS)
-     - 4.45 %
+     - 0.75 %
+     - slow, -40 C
+     - 4.25 %
 
 Every binding row is met on the schematic. The rows of the power-up,
 latch and supply-lead benches run at every corner without mismatch.
 With the supply lead every row reads as on an ideal supply to within
 0.02 dB, so the damped bypass (20 pF and 3 ohm) holds the supply. The
 sizing's S11 with the MIM plates' capacitance, which the schematic does not
-hold, is -10.35 dB at the fast corner and -40 C (LNA sizing notes, section
-Chosen point).
+hold, is -10.35 dB at the fast corner and -40 C (``make sizing``).
 
-The corners without mismatch, from the sizing study's run of
-threshold_knee2's netlist (``make attempt ATTEMPT=sizing/threshold_knee2.toml``,
-which runs ``signoff sim`` for each bench and corner), gave the following.
-The committed point adds the power-up network to it; in the run above its
-rows without mismatch read the same to the digits given (S11 -10.98 dB at
-fast and -40 C, S21 11.98 dB and NF 4.46 dB at slow and 85 C, VCE 1.415 V).
+The corners without mismatch, from ``make attempt
+ATTEMPT=sizing/sink_reference5.toml`` on 2026-12-25, whose netlist is the
+committed one:
 
 .. list-table::
    :header-rows: 1
@@ -1124,29 +1225,28 @@ fast and -40 C, S21 11.98 dB and NF 4.46 dB at slow and 85 C, VCE 1.415 V).
      - supply
      - VCE largest
    * - tt, -40 / 27 / 85 C
-     - -12.27 / -13.47 / -14.43 dB
-     - 14.23 / 13.62 / 13.07 dB
-     - 2.89 / 3.60 / 4.19 dB
-     - 5.20 / 5.17 / 5.12 mA
-     - 1.256 / 1.030 / 1.038 V
+     - -12.28 / -13.48 / -14.45 dB
+     - 14.39 / 13.80 / 13.27 dB
+     - 2.87 / 3.59 / 4.17 dB
+     - 5.07 / 5.18 / 5.24 mA
+     - 1.258 / 1.041 / 1.062 V
    * - slow, -40 / 27 / 85 C
-     - -13.62 / -15.12 / -16.33 dB
-     - 13.34 / 12.64 / 11.98 dB
-     - 3.07 / 3.83 / 4.46 dB
-     - 5.09 / 5.04 / 4.96 mA
-     - 1.099 / 0.945 / 0.966 V
+     - -13.63 / -15.13 / -16.34 dB
+     - 13.50 / 12.81 / 12.15 dB
+     - 3.06 / 3.82 / 4.45 dB
+     - 5.03 / 5.01 / 4.97 mA
+     - 1.102 / 0.941 / 0.961 V
    * - fast, -40 / 27 / 85 C
-     - -10.98 / -11.95 / -12.71 dB
-     - 14.96 / 14.43 / 13.97 dB
-     - 2.74 / 3.42 / 3.98 dB
-     - 5.32 / 5.31 / 5.27 mA
-     - 1.415 / 1.263 / 1.295 V
+     - -10.99 / -11.96 / -12.72 dB
+     - 15.11 / 14.60 / 14.17 dB
+     - 2.73 / 3.41 / 3.96 dB
+     - 5.01 / 5.23 / 5.38 mA
+     - 1.416 / 1.263 / 1.295 V
 
-The stretch rows read S12 -60.1 dB worst (met), S22 -2.42 dB worst at fast
+The stretch rows read S12 -60.3 dB worst (met), S22 -2.36 dB worst at fast
 and -40 C (missed, the follower's output is far from 50 ohm), nf_stretch
-4.46 dB at slow and 85 C (missed) and P1dB -17.81 dBm at slow and -40 C
-(missed, table below; the run above, which read every point within 0.01 dB
-of the earlier point's).
+4.45 dB at slow and 85 C (missed) and P1dB -17.82 dBm at slow and -40 C
+(missed, table below, from the same run).
 
 .. list-table:: Input P1dB, least of the three tones, in dBm
    :header-rows: 1
@@ -1156,17 +1256,17 @@ of the earlier point's).
      - 27 C
      - 85 C
    * - tt
-     - -15.92
-     - -15.54
-     - -15.33
+     - -15.97
+     - -15.62
+     - -15.40
    * - slow
-     - -17.81
-     - -17.43
-     - -17.14
+     - -17.82
+     - -17.51
+     - -17.27
    * - fast
-     - -14.88
-     - -14.47
-     - -14.42
+     - -15.02
+     - -14.39
+     - -14.06
 
 P1dB lies 11.5 to 13.0 dB below IIP3, not the 9.6 dB of a pure cubic, so
 the output compresses on something harder than the devices' third-order
@@ -1181,8 +1281,8 @@ views (ishlay/lna_devices.py) and rebuild the netlist and the benches
 written from it with ``make update-lna``. signoff can catch a fault on a row
 only when the row passes without it, and every row of the LNA waits for its
 layout, so it judges them on each row's schematic item. The figures come
-from the faults check of ``signoff run signoff/lna.toml -j 6`` on the
-working tree on 2026-12-24 (section Results).
+from the faults check of ``signoff run signoff/lna.toml -j 5`` on the
+working tree on 2026-12-25 (section Results).
 
 .. list-table::
    :header-rows: 1
@@ -1194,20 +1294,20 @@ working tree on 2026-12-24 (section Results).
    * - mirror_half_vce
      - the PMOS devices that feed Q1's replica (MPR, MPRT) at half their
        width
-     - VCE 1.78 V (tt, -40 C, sample 17)
+     - VCE 1.77 V (tt, -40 C, sample 8)
      - yes
    * - mirror_half_s11
      - the same
-     - S11 -17.77 dB worst, better than without the patch
+     - S11 -17.91 dB worst, better than without the patch
      - no, listed
    * - mirror_half_s21
      - the same
-     - S21 10.93 dB least (tt, 85 C, sample 12)
+     - S21 11.23 dB least (tt, 85 C, sample 17)
      - no, listed
    * - startup_removed
      - both cores without their start-up (and the MIM on their sense
        drains)
-     - settle error 0.0012 % (slow, 85 C): the cores start in both ramps
+     - settle error 2.09 % (slow, -40 C): the cores start in both ramps
      - no, listed
    * - startup_removed_latch
      - the same, against the latch row
@@ -1215,7 +1315,7 @@ working tree on 2026-12-24 (section Results).
      - yes
    * - latch_added
      - a latch on Q1's core's mirror line (MPL, RLB, QL)
-     - 374.6 % (fast, -40 C), seven of nine points missed
+     - 379.0 % (fast, -40 C), seven of nine points missed
      - yes
 
 Monte Carlo
@@ -1224,11 +1324,13 @@ Monte Carlo
 The rows with samples were run over 300 fixed seeds outside CI, at the points
 where the specification takes its 20 (tt at -40, 27 and 85 C, and the fast
 corner for the own supply row). A sample passes a row when it meets it at
-every temperature. The run of the committed point power_up (``make mc
-JOBS=6``, 2026-12-24) took 4 min 28 s on six cores. At the fast corner and
-85 C the supply current has a mean of 5.28 mA and a sigma of 0.083 mA over
-the 300 samples, worst 5.50 mA, against 0.080 mA and 5.54 mA at
-threshold_knee2 and 0.19 mA and 5.84 mA at the earlier point sink_supply.
+every temperature. The run of the committed point sink_reference5 (``make
+mc JOBS=2``, 2026-12-25) took 19 min 18 s on two cores beside other runs.
+At the fast corner and 85 C the supply current has a mean of 5.37 mA and a
+sigma of 0.129 mA over the 300 samples, worst 5.70 mA, against 0.083 mA
+and 5.50 mA at power_up, whose sink took nothing from the PTAT core, and
+0.19 mA and 5.84 mA at the earlier point sink_supply (LNA sizing notes,
+section Crossings of the corners).
 
 The first run of power_up at reltol 1e-5 alone found no operating point for
 sample 170 at the fast corner and 27 C: ngspice's gmin and source stepping
@@ -1240,7 +1342,8 @@ the solve harder. signoff/lna.toml therefore adds rshunt=1e12 to every
 simulation of the LNA (2.6 pA at most a node), and the table below comes
 from the run with it, where all 300 samples converged. With mismatch at the
 fast corner and -40 C, a point that the sampled VCE row does not take (it
-samples at tt), the largest VCE reached 1.526 V in that run.
+samples at tt), the largest VCE reached 1.498 V in the run of the committed
+point, where power_up's reached 1.526 V.
 
 .. mc table start, written by benches/mc_table.py; do not edit between the marks
 
@@ -1255,33 +1358,33 @@ samples at tt), the largest VCE reached 1.526 V in that run.
    * - s11
      - at most -10 dB
      - 100.0 % (300 of 300, at -40, 27, 85 C)
-     - -11.76 dB
-     - tt, -40 C, sample 197
+     - -11.96 dB
+     - tt, -40 C, sample 95
    * - s21
      - at least 10 dB
      - 100.0 % (300 of 300, at -40, 27, 85 C)
-     - 12.23 dB
-     - tt, 85 C, sample 300
+     - 12.22 dB
+     - tt, 85 C, sample 241
    * - nf
      - at most 4.5 dB
      - 100.0 % (300 of 300, at -40, 27, 85 C)
-     - 4.321 dB
-     - tt, 85 C, sample 279
+     - 4.272 dB
+     - tt, 85 C, sample 105
    * - idd
      - at most 6 mA
      - 100.0 % (300 of 300, at -40, 27, 85 C)
-     - 5.367 mA
-     - tt, -40 C, sample 121
+     - 5.54 mA
+     - tt, 85 C, sample 261
    * - vce
      - at most 1.5 V
      - 100.0 % (300 of 300, at -40, 27, 85 C)
-     - 1.367 V
+     - 1.339 V
      - tt, -40 C, sample 279
    * - idd_fast_mismatch
      - at most 6 mA
      - 100.0 % (300 of 300, at -40, 27, 85 C)
-     - 5.518 mA
-     - fast, 27 C, sample 121
+     - 5.698 mA
+     - fast, 85 C, sample 41
 
 .. mc table end
 
@@ -1289,10 +1392,11 @@ Two-tone results
 ~~~~~~~~~~~~~~~~
 
 IIP3 meets its row at all nine points. It is lowest at the slow corner and
--40 C (-4.82 dBm), where Q1's current is 0.84 times its typical value, and
-reads -3.45 dBm at best (fast, 85 C). At the slow corner it is also low at
-85 C (-4.74 dBm), where the sink's output devices sit nearest their knee.
-The LNA sizing notes give the attempts behind it.
+-40 C (-4.80 dBm), where Q1's current is 0.84 times its typical value, and
+reads -3.20 dBm at best (fast, 85 C). At the slow corner it is also low at
+85 C (-4.77 dBm), where the sink's output devices sit nearest their knee.
+The figures are those of the signoff run of section Results, and the LNA
+sizing notes give the attempts behind them.
 
 .. list-table:: IIP3, least of the three tone pairs, in dBm, at reltol 1e-5
    :header-rows: 1
@@ -1302,35 +1406,35 @@ The LNA sizing notes give the attempts behind it.
      - 27 C
      - 85 C
    * - tt
-     - -4.45
-     - -4.01
-     - -3.88
+     - -4.42
+     - -3.90
+     - -3.70
    * - slow
-     - -4.82
-     - -4.57
-     - -4.74
+     - -4.80
+     - -4.54
+     - -4.77
    * - fast
-     - -4.00
-     - -3.57
-     - -3.45
+     - -4.05
+     - -3.50
+     - -3.20
 
 Open items
 ----------
 
 - The top cell, so that signoff can judge the rows after extraction, and
-  the area. The seven blocks alone take 89,464 um2 (section Block layouts),
+  the area. The seven blocks alone take 89,347 um2 (section Results),
   4.5 times the stretch row of 0.02 mm2, before the wiring between them.
-- The noise figure after extraction. It is 0.036 dB inside its row at the
-  slow corner and 85 C on the schematic and misses it by 0.41 dB on the
-  blocks' extraction (4.91 dB, section On the blocks' extraction): 0.15 dB
+- The noise figure after extraction. It is 0.049 dB inside its row at the
+  slow corner and 85 C on the schematic and misses it by 0.40 dB on the
+  blocks' extraction (4.90 dB, section On the blocks' extraction): 0.15 dB
   with Cin's plates, which the sizing model holds and the schematic does
   not, 0.18 dB with lna_q1's wiring and the rest with the follower's and
   the other blocks'. Magic still reads Q1's emitter at 1.2 ohm, where the
   own grid solve reads 0.33 ohm. The next step mends it in the layout first
-  and then in the sizing (less Rdeg paid from IIP3's 0.18 dB, a smaller Cin
+  and then in the sizing (less Rdeg paid from IIP3's 0.20 dB, a smaller Cin
   plate), and decides whether the emitter's extraction needs a 'tool:' row
   with the grid solve standing in.
-- S21 keeps 0.97 dB at the slow corner and 85 C and S11 0.67 dB at the fast
+- S21 keeps 1.12 dB at the slow corner and 85 C and S11 0.67 dB at the fast
   corner and -40 C on the blocks' extraction, before the top cell's
   wiring.
 - The run time after extraction. On the blocks the transient benches take
@@ -1342,10 +1446,12 @@ Open items
 - Three fault entries that the schematic does not catch (mirror_half_s11,
   mirror_half_s21, and startup_removed against the startup row, which
   startup_removed_latch catches from the forced start).
-- The thin margins. Beside the noise figure, IIP3 is within 0.18 dB of its
+- The thin margins. Beside the noise figure, IIP3 is within 0.20 dB of its
   row at the slow corner and -40 C, S11 with the plate capacitance within
   0.35 dB, and mu within 0.006 of 1 at the fast corner and -40 C.
+- IIP3 at the crossing cross_fast, fast transistors against slow passives,
+  misses its row on the schematic (section Crossings). The specification
+  names no such corner, and power_up missed it there by more.
 - With mismatch at the fast corner and -40 C the largest VCE reached
-  1.526 V in the Monte Carlo run (section Monte Carlo), past the 1.5 V of
-  the VCE row, which samples at tt only; no row takes that point, and the
-  design is not changed for it in this step.
+  1.498 V in the Monte Carlo run (section Monte Carlo), 2 mV inside the
+  1.5 V of the VCE row, which samples at tt only; no row takes that point.

@@ -32,7 +32,10 @@ margins kept below the rows. The sizing then derives the rest in this order
 
 - The law of each bias core, read from the drawn core at every corner and
   temperature. Where Q1 takes a share of its current from the sink's
-  threshold-referenced core, its law is the mix of the two.
+  threshold-referenced core, its law is the mix of the two. Where the sink
+  takes a share of its reference from Q1's core (ptat_share), its law is
+  that mix, and where it has a reference of its own (ref_rhigh_ohm), times
+  the law of its gain (section Crossings of the corners below).
 - Q1's current, the largest that keeps S11 inside its row less the margin
   at tt and 27 C and at the fast corner at -40 and 85 C. With plates = true
   the model carries the MIM arrays' plate capacitance (section Plate
@@ -41,14 +44,17 @@ margins kept below the rows. The sizing then derives the rest in this order
   VCE at every corner and temperature, or the attempt's ceiling
   rl_most_ohm.
 - The sink, from what the supply row leaves at the fast corner and 85 C less
-  the supply margin.
+  the supply margin, and, where the attempt gives idd_crossing_ma, from
+  what it leaves at the crossing cross_slow at both supplies and both
+  temperature ends less that margin, whichever is less.
 - Rc2, the least that keeps Q2 0.1 V below the VCE row.
 
 The sizing then writes the netlist and reads it back. Where Q1's or the
-sink's output devices fall short of their VCE on the drawn netlist, or S11
-with the plate capacitance misses its target, the model's rule moves by the
-difference and the attempt is sized again (section Closing on the drawn
-netlist below).
+sink's output devices fall short of their VCE on the drawn netlist, S11
+with the plate capacitance misses its target, or the supply at cross_slow
+passes the row less its margin, the model's rule moves by the difference
+and the attempt is sized again (section Closing on the drawn netlist
+below).
 
 Attempts
 --------
@@ -593,8 +599,9 @@ least VCE of Q1's devices and of the sink's output devices is read from the
 dc deck at the slow and fast corners at -40 and 85 C. Where either misses,
 the model's S11 target or its headroom rule moves by the difference and the
 attempt is sized again, at most six times. For the committed point the
-model's S11 target moved by 0.30 dB, and its headroom rule by 0.10 V for Q1
-and 0.07 V for the sink, before the drawn netlist met them.
+model's S11 target moved by 0.29 dB, and its headroom rule by 0.08 V for Q1
+and 0.055 V for the sink, before the drawn netlist met them (power_up's
+moved by 0.30 dB, 0.10 V and 0.07 V).
 
 Headroom as each device's own VCE
 ---------------------------------
@@ -1005,26 +1012,176 @@ grown and the same Rc2 drives it harder. threshold_drive (Rc2 220 ohm) lost
 (180 ohm), and threshold_light (140 ohm) gained 0.33 dB, as the plan's
 Linearity section expects of an over-driven sink.
 
+Crossings of the corners
+------------------------
+
+The specification's corners tie the MOS corner to the passives' corner, so
+power_up's threshold law was judged only where a slow NMOS meets slow
+rppd. Crossed, with the lv MOS at ss and npn13G2 at wcs against rppd and
+cap_cmim at bcs (cross_slow, LNA notes, section Crossings), power_up drew
+6.53 mA at most (2.625 V and -40 C, ``make crossings`` on 2026-12-25),
+0.53 mA over the supply row. The sink carried 1.28 to 1.31 times its
+current of the slow corner there, and Q1, through its threshold share,
+1.24 times (operating points at 2.375 V, -40 and 85 C).
+
+Every current of the LNA is a voltage of its transistors over rppd. The
+slow corner and cross_slow differ in the passives alone, so such a current
+at cross_slow is its value at the slow corner times the ratio of the rppd
+corners, 286 over 234 ohm per square, whatever law sets the voltage. A law
+built from transistors can move current between the slow and the fast
+corner, never between the slow corner and cross_slow. Only a resistor of
+another corner spread can, and rhigh moves 25 % with the resistor corner
+where rppd moves 10 %.
+
+- crossing_budget keeps power_up's law and sizes the sink from the supply
+  at cross_slow as well, 0.2 mA below the row (idd_crossing_ma). The sink
+  fell from 3.46 to 2.92 mA, RL rose from 490 to 530 ohm on the headroom
+  that this freed, and IIP3 fell to -5.65 dBm at the slow corner and 85 C.
+  It lost a row that power_up met on the schematic, so it was left out.
+- sink_reference gives the sink a reference device of its own, QRS, whose
+  emitter has 2.2 kohm of rhigh in series with a mirror unit's rppd, so
+  that the sink's gain rises with the sheet resistance that divides both
+  cores' voltages, and it takes half of the reference from Q1's PTAT core
+  through MPSP, whose rising law flattens the sink's over temperature. The
+  hbt_mirror's own reference joins its outputs. The sink's gain is 38.9
+  at tt and 27 C, so the reference now draws 93 uA where it drew 247 uA.
+  The sink's law read 1.093 at the slow corner and -40 C, and the headroom
+  there took RL down to 470 ohm, which left the noise figure 0.002 dB
+  inside its row.
+- sink_reference2 takes 0.6 of the reference from the PTAT core. The
+  sizing's law of the sink reads 1.050 at the slow corner and -40 C, 1.011
+  at the slow corner and 85 C and 0.940 at the fast corner and 85 C (0.946
+  to 1.047 for power_up's core alone), RL is 500 ohm, and every row
+  without mismatch holds with more margin than power_up's. With mismatch
+  the supply's sigma at the fast corner and 85 C rose from 0.083 to
+  0.191 mA, and the worst of 300 samples there read 5.98 mA (``signoff sim
+  signoff/lna.toml dc --corner fast --samples 300``). Over 60 samples the
+  supply followed the PTAT core's voltage across RP with a correlation of
+  0.97, whose sigma was 4.5 %, where the threshold core's was 0.8 %. The
+  PTAT share brings the delta-VBE pair's mismatch into the sink.
+- sink_reference3 keeps 1.0 mA of supply margin at the fast corner instead
+  of 0.8 mA. The smaller sink gave its headroom to RL (520 ohm), and IIP3
+  fell to -5.04 dBm at the slow corner and 85 C, so it was left out.
+- sink_reference4 holds RL at 500 ohm as well (rl_most_ohm). IIP3 reads
+  -4.85 dBm, 0.03 dB below power_up's, and the supply 5.17 mA at the fast
+  corner and 85 C, with the same sigma as sink_reference2.
+- sink_reference5 keeps sink_reference2's sizing and draws the PTAT core's
+  pair twice (pair_units = 2, QA two devices of 2 emitters and QB six of
+  8). The sigma of the supply at the fast corner and 85 C falls to
+  0.129 mA and the worst of 300 samples to 5.70 mA, and IIP3 stays at
+  -4.80 dBm. It is the committed point.
+
+.. list-table:: The crossing attempts against power_up (make attempt and make crossings, 2026-12-25)
+   :header-rows: 1
+
+   * - attempt
+     - sink, mA
+     - RL, ohm
+     - NF, slow 85 C
+     - IIP3, least
+     - S21, least
+     - supply, fast 85 C
+     - supply, cross_slow
+   * - power_up
+     - 3.464
+     - 490
+     - 4.464 dB
+     - -4.82 dBm
+     - 11.98 dB
+     - 5.28 mA
+     - 6.53 mA
+   * - crossing_budget
+     - 2.920
+     - 530
+     - 4.405 dB
+     - -5.65 dBm
+     - 11.97 dB
+     - 4.74 mA
+     - 5.77 mA
+   * - sink_reference
+     - 3.738
+     - 470
+     - 4.498 dB
+     - -4.66 dBm
+     - 12.05 dB
+     - 5.37 mA
+     - 5.79 mA
+   * - sink_reference2
+     - 3.617
+     - 500
+     - 4.450 dB
+     - -4.79 dBm
+     - 12.15 dB
+     - 5.38 mA
+     - 5.62 mA
+   * - sink_reference3
+     - 3.411
+     - 520
+     - 4.421 dB
+     - -5.04 dBm
+     - 12.17 dB
+     - 5.17 mA
+     - 5.41 mA
+   * - sink_reference4
+     - 3.414
+     - 500
+     - 4.449 dB
+     - -4.85 dBm
+     - 12.12 dB
+     - 5.17 mA
+     - 5.41 mA
+   * - sink_reference5
+     - 3.617
+     - 500
+     - 4.451 dB
+     - -4.80 dBm
+     - 12.15 dB
+     - 5.38 mA
+     - 5.61 mA
+
+The sink's current is its value at tt and 27 C. Each least IIP3 fell at
+the slow corner (-40 C for all but crossing_budget and sink_reference3,
+85 C there), the least
+S21 at the slow corner and 85 C, and the supply at cross_slow at 2.625 V.
+S11 (-10.96 to -11.02 dB at the fast corner and -40 C) and VCE (1.415 to
+1.416 V) hardly moved, and the lv devices' largest voltage read 1.494 V,
+1.509 V with sink_reference5's larger pair.
+
+With idd_crossing_ma the sizing reads each core's law at cross_slow at
+both supplies and both temperature ends and budgets the sink there as at
+the fast corner, then holds the drawn netlist's supply at cross_slow below
+the row less that margin, and within 0.05 mA of it where cross_slow is the
+point that sized the sink. The sink's gain comes from a deck of its own
+(ishlay/sizing/solve.py, mirror_gain): the reference on its rppd and
+rhigh, fed 80 uA through RISO, and one output unit at 0.8 V, times the
+fifteen outputs. At tt and 27 C it reads 38.93, where a degenerated mirror
+by hand, (R_unit + RHS) / R_unit less VT ln of that ratio over the unit's
+drop, gives 39.23 (tests/test_sizing.py).
+
 Chosen point
 ------------
 
-threshold_knee2 is the sizing of the committed point. The committed
-attempt, power_up (cells/lna.toml, ``make sizing`` writes it), adds the
-power-up network to it and changes no choice of the sizing (the PMOS
-fingers, now each on the 5 nm grid, move the sink mirror's closing scale
-from 1.0209 to 1.0203); its start-up
-attempts are in the LNA notes, section Start-up, and its signoff figures in
-section Results, within 0.28 dB of the sampled figures below and equal to
-the unsampled ones. The rest of this section is threshold_knee2's record.
-Every binding row is met on the schematic at every corner,
-temperature and mismatch sample that the locked table names, IIP3 included,
-and the sizing's S11 with the plate capacitance is -10.35 dB at worst (fast,
--40 C). The table gives the worst figure of each row from the whole signoff
-run of the committed netlist (``signoff run signoff/lna.toml -j 7`` on
-2026-12-24, the LNA notes, section Results), the supply over 300 samples from
-``make mc`` on the same netlist, and S11 with the plates from ``make sizing``.
+sink_reference5 is the committed point (cells/lna.toml, ``make sizing``
+writes it). It keeps power_up's choices but for the sink's reference
+(section Crossings of the corners), the PTAT core's pair, drawn twice, and
+the MIM on the sink core's gate line, 3.6 pF instead of 6 pF because MPS's
+gate is a sixth of what it was, and its signoff figures are in the LNA
+notes, section Results. power_up
+added the power-up network to threshold_knee2 and changed no choice of the
+sizing (the PMOS fingers, then each put on the 5 nm grid, moved the sink
+mirror's closing scale from 1.0209 to 1.0203); its start-up attempts are
+in the LNA notes, section Start-up. The rest of this section is
+threshold_knee2's record, the point before the crossings.
 
-.. list-table:: Margins of the committed point on the schematic
+Every binding row was met on the schematic at every corner,
+temperature and mismatch sample that the locked table names, IIP3 included,
+and the sizing's S11 with the plate capacitance was -10.35 dB at worst (fast,
+-40 C). The table gives the worst figure of each row from the whole signoff
+run of power_up's netlist (``signoff run signoff/lna.toml -j 7`` on
+2026-12-24), the supply over 300 samples from ``make mc`` on the same
+netlist, and S11 with the plates from its sizing.
+
+.. list-table:: Margins of threshold_knee2 on the schematic
    :header-rows: 1
 
    * - row

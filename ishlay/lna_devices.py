@@ -12,7 +12,8 @@ GRID_UM = params.GRID_NM / 1000
 MIM_UNIT_UM = 29.0  # largest side of one cap_cmim unit, the cmim_array's unit
 MIM_FF_UM2 = 1.5    # the kit's typical cap_carea, for the unit count
 FINGER_UM = 4.0     # widest finger of a PMOS mirror device
-KIT_MODELS = ("sg13_lv_pmos", "sg13_lv_nmos", "npn13G2", "rppd", "rsil", "cap_cmim")
+KIT_MODELS = ("sg13_lv_pmos", "sg13_lv_nmos", "npn13G2", "rppd", "rsil", "rhigh", "cap_cmim")
+RHIGH_W_UM = 6.0  # the sink reference's rhigh, wide for its matching
 PRIMITIVES = ("hbt_array", "hbt_mirror")  # the project's own cells, placed whole
 
 # The instances of the top cell and of its blocks that benches and the sizing read currents from.
@@ -64,6 +65,10 @@ def rsil(name, first, second, ohm, w_um):
     return Device(name, "rsil", (first, second, "VSS"), {"w_um": w_um, "l_um": rppd.rsil_length_um(ohm, w_um)})
 
 
+def rhigh(name, first, second, ohm, w_um):
+    return Device(name, "rhigh", (first, second, "VSS"), {"w_um": w_um, "l_um": rppd.rhigh_length_um(ohm, w_um)})
+
+
 def nmos(name, drain, gate, w_um, l_um):
     return Device(name, "sg13_lv_nmos", (drain, gate, "VSS", "VSS"), {"w_um": w_um, "l_um": l_um, "ng": 1})
 
@@ -111,17 +116,19 @@ def delta_vbe_core(core, tag=""):
     # rsil part of RP, whose resistance rises about 3100 ppm/K, flattens that law.
     # Drop resistors keep every lv PMOS inside its 1.6 V window and the core's HBTs below 1.5 V of VCE.
     # QA is one device of 2 emitters and QB three of 8, an emitter ratio of 12, so that a millivolt of the pair's
-    # mismatch moves the current by 1.2 % and not the 2 % of a ratio of 8.
+    # mismatch moves the current by 1.2 % and not the 2 % of a ratio of 8. pair_units repeats both, which divides
+    # the pair's VBE mismatch by its square root.
     t = tag
     devices = [pmos(f"MP1{t}", f"pg{t}", 1, core, f"pg{t}"), resistor(f"RD1{t}", f"pg{t}", f"cb{t}", core["rd1_ohm"], 1)]
-    devices += [npn(f"QB{k}{t}", f"cb{t}", f"ca{t}", f"pe{t}", 8) for k in range(3)]
+    units = core.get("pair_units", 1)
+    devices += [npn(f"QB{k}{t}", f"cb{t}", f"ca{t}", f"pe{t}", 8) for k in range(3 * units)]
     if core.get("rp_rsil_ohm", 0):
         devices += [rsil(f"RT{t}", f"pe{t}", f"px{t}", core["rp_rsil_ohm"], 2),
                     resistor(f"RP{t}", f"px{t}", "VSS", core["rp_ohm"], 2)]
     else:
         devices += [resistor(f"RP{t}", f"pe{t}", "VSS", core["rp_ohm"], 2)]
     devices += [pmos(f"MP2{t}", f"d2{t}", 1, core, f"pg{t}"), resistor(f"RD2{t}", f"d2{t}", f"ca{t}", core["rd2_ohm"], 1),
-                npn(f"QA{t}", f"ca{t}", f"ca{t}", "VSS", 2)]
+                *(npn(f"QA{k or ''}{t}", f"ca{t}", f"ca{t}", "VSS", 2) for k in range(units))]
     # QS draws the mirror line down into the core's diode while the core is off
     return devices + start_up(core, tag, f"pg{t}", f"ca{t}")
 
@@ -216,9 +223,17 @@ def bias(values):
                 resistor("RBB", "rb", "BASE", q1["rbb_ohm"], 1)]
 
     # THE SINK'S REFERENCE
-    if sink:
-        devices += [pmos("MPS", "SREF", out["sink_ref_ma"] / (sink["i_ua"] * 1e-3) * out["mirror_scale"], sink, "pgS")]
-    else:
+    # A PTAT share of it comes from Q1's core through MPSP. The sink's own reference then makes the law follow
+    # the resistor corner no more (see follower).
+    ptat = out.get("ptat_share", 0.0)
+    if ptat and not sink:
+        raise params.ParamError("lna [follower] ptat_share needs a [sink_core]")
+    if ptat:
+        devices += [pmos("MPSP", "SREF", out["sink_ref_ma"] * ptat / i_core * out["mirror_scale"], core, "pg")]
+    if sink and ptat < 1:
+        devices += [pmos("MPS", "SREF", out["sink_ref_ma"] * (1 - ptat) / (sink["i_ua"] * 1e-3) * out["mirror_scale"],
+                         sink, "pgS")]
+    if not sink:
         devices += [pmos("MPS", "SREF", out["sink_ref_ma"] / i_core * out["mirror_scale"], core, "pg")]
     devices += power_up(values, sink, devices)
     return Block("lna_bias", ("BASE", "SREF", "VDD", "VSS"), tuple(devices),
@@ -237,8 +252,9 @@ def stage(values, array):
 
 
 def follower(values, mirror):
-    """lna_follower: Q2 with R2E and Rc2, the sink's hbt_mirror with CPD, CREF, RISO and RSD. C1 is Q2's base,
-    SREF the sink's reference current in and OUT the follower's output, where Cout lands."""
+    """lna_follower: Q2 with R2E and Rc2, the sink's hbt_mirror with CPD, CREF, RISO and RSD, and the sink's own
+    reference where the follower has ref_rhigh_ohm. C1 is Q2's base, SREF the sink's reference current in and OUT
+    the follower's output, where Cout lands."""
     out = values["follower"]
     # RC2's anti-phase signal reaches the sink's base line through CPD, so the sink lets go as the output rises.
     # A plain follower (pulldown = false) has its collector on VDD and the sink's base on its reference alone.
@@ -248,11 +264,21 @@ def follower(values, mirror):
         devices += capacitor("CPD", "c2", "sb", out["cpd_pf"])
     else:
         devices = [npn("Q2", "VDD", "C1", "e2a", out["nx"]), resistor("R2E", "e2a", "OUT", out["r2e_ohm"], 20)]
-    devices += [resistor("RSD", "SREF", "iref", out["sdrop_ohm"], 1), resistor("RISO", "iref", "sb", out["riso_ohm"], 1),
-                Device("SINK", "hbt_mirror", ("iref", "OUT", "sb", "VSS"), {"ratio": mirror.ratio})]
+    devices += [resistor("RSD", "SREF", "iref", out["sdrop_ohm"], 1), resistor("RISO", "iref", "sb", out["riso_ohm"], 1)]
+    if out.get("ref_rhigh_ohm"):
+        # The sink's own reference QRS has rhigh in series with a mirror unit's rppd, and the hbt_mirror's
+        # reference joins its outputs. rhigh moves about 2.5 times as far as rppd with the resistor corner, so the
+        # mirror's gain rises with the sheet resistance that divides the cores' voltages.
+        devices += [Device("SINK", "hbt_mirror", ("OUT", "OUT", "sb", "VSS"), {"ratio": mirror.ratio}),
+                    npn("QRS", "iref", "sb", "ers", mirror.nx),
+                    Device("RRS", "rppd", ("ers", "ehs", "VSS"), {"w_um": mirror.w_um, "l_um": mirror.l_um}),
+                    rhigh("RHS", "ehs", "VSS", out["ref_rhigh_ohm"], RHIGH_W_UM)]
+    else:
+        devices += [Device("SINK", "hbt_mirror", ("iref", "OUT", "sb", "VSS"), {"ratio": mirror.ratio})]
     devices += capacitor("CREF", "iref", "VSS", out["cref_pf"])
+    own = ", its own reference QRS with RRS and RHS" if out.get("ref_rhigh_ohm") else ""
     return Block("lna_follower", ("C1", "SREF", "OUT", "VDD", "VSS"), tuple(devices),
-                 "Q2, R2E, Rc2, the sink (hbt_mirror), CPD, CREF, RISO and RSD")
+                 f"Q2, R2E, Rc2, the sink (hbt_mirror){own}, CPD, CREF, RISO and RSD")
 
 
 def array_block(name, pf, about):

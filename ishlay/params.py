@@ -264,9 +264,11 @@ LNA_ZERO = ("rp_rsil_ohm", "threshold_share", "cdeg_pf", "gate_pf", "gate_sink_p
             "precharge_ohm")
 # a core whose current is an lv NMOS's Vgs over an rppd RP, in place of the delta-VBE core's RP entries
 THRESHOLD_CORE = ("i_ua", "kind", "rp_ohm", "rd1_ohm", "nmos_w_um", "nmos_l_um")
-# Q1's share of its replica current taken from a threshold core, which may be absent
-LNA_EXTRA = {("q1", "threshold_share")}
-LNA_INTEGERS = {("q1", "replica"): (1, 64), ("follower", "nx"): (1, 10)}
+# Q1's share of its replica current taken from a threshold core, the sink's reference share taken from Q1's core,
+# the rhigh of the sink's own reference and the delta-VBE pair's repeats, which may be absent
+LNA_EXTRA = {("q1", "threshold_share"), ("follower", "ptat_share"), ("follower", "ref_rhigh_ohm"),
+             ("core", "pair_units")}
+LNA_INTEGERS = {("q1", "replica"): (1, 64), ("follower", "nx"): (1, 10), ("core", "pair_units"): (1, 4)}
 # the active pull-down's parts, which a plain follower (pulldown = false) leaves out
 LNA_PULLDOWN = ("rc2_ohm", "cpd_pf")
 
@@ -308,9 +310,9 @@ def lna(params):
             value = table[name]
             if name == "kind":
                 pass
-            elif name == "threshold_share":
+            elif name in ("threshold_share", "ptat_share"):
                 if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value <= 1:
-                    raise ParamError(f"lna [{section}] threshold_share must be a number from 0 to 1, got {value!r}")
+                    raise ParamError(f"lna [{section}] {name} must be a number from 0 to 1, got {value!r}")
             elif name == "pulldown":
                 if not isinstance(value, bool):
                     raise ParamError(f"lna [{section}] pulldown must be true or false, got {value!r}")

@@ -74,3 +74,34 @@ def rsil_length_um(ohm, w_um):
                         f"{RPPD_MIN_UM} um; draw it wider")
     step = GRID_NM / 1000
     return round(round(length / step) * step, 3)
+
+
+def rhigh_sheet(section="res_typ"):
+    """The kit's rhigh sheet resistance in ohm per square at a resistor corner section of cornerRES.lib."""
+    text = (_models() / "cornerRES.lib").read_text(encoding="latin-1")
+    found = re.search(rf"^\.LIB\s+{section}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
+    value = found and re.search(r"^\s*\.param\s+rsh_rhigh\s*=\s*([-+.\deE]+)\s*$", found[1], re.M)
+    if not value:
+        raise RppdError(f"cornerRES.lib gives no rsh_rhigh in section {section}")
+    return float(value[1])
+
+
+def rhigh_contact_ohm_um():
+    """The rhigh model's contact resistance of one end, ohm times micron of width (rzspec)."""
+    text = (_models() / "resistors_mod.lib").read_text(encoding="latin-1")
+    body = re.search(r"^\.subckt rhigh .*?^\.ends rhigh", text, re.M | re.S)
+    value = body and re.search(r"^\+rzspec=([-+.\deE]+)\s*$", body[0], re.M)
+    if not value:
+        raise RppdError("resistors_mod.lib gives no rzspec in its rhigh")
+    return float(value[1]) * 1e6
+
+
+def rhigh_length_um(ohm, w_um):
+    """Length of an rhigh of w_um that gives ohm at the typical corner: rsh l / (w - 40 nm) and a contact at each
+    end, on the drawing grid."""
+    length = (ohm - 2 * rhigh_contact_ohm_um() / w_um) * (w_um - 0.04) / rhigh_sheet()
+    if length < RPPD_MIN_UM:
+        raise RppdError(f"{ohm:g} ohm needs an rhigh {length:.3f} um long at {w_um:g} um wide, below "
+                        f"{RPPD_MIN_UM} um; draw it narrower")
+    step = GRID_NM / 1000
+    return round(round(length / step) * step, 3)

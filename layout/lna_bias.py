@@ -751,11 +751,12 @@ def build(block, ring_width, build_dir, table=None):
             raise ValueError(f"no pin of {net} reaches its track")
         design.route(grid=channel, mn=[[min(found), n], [edge if net in EDGE_PORTS else max(found), n]])
 
-    # supply rails: VSS over the ring's lower side, VDD over the tie strip
+    # supply rails along the whole block: VSS over the ring's lower side, VDD over the tie strip
     rail = widened(channel, rail_width)
     vss_rail = [[channel.vgrid >= outline[0] + channel.hextension[0], vss_track],
                 [channel.vgrid <= outline[2] - channel.hextension[0], vss_track]]
-    vdd_rail = [[channel.vgrid >= row_left, vdd_track], [channel.vgrid <= row_right, vdd_track]]
+    vdd_rail = [[channel.vgrid >= outline[0] + channel.hextension[0], vdd_track],
+                [channel.vgrid <= outline[2] - channel.hextension[0], vdd_track]]
     design.route(grid=rail, mn=vss_rail)
     design.route(grid=rail, mn=vdd_rail)
 

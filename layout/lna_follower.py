@@ -19,9 +19,10 @@ from ishlay.layout.tech import Technology  # noqa: E402
 
 # the nets that the routing joins, in each device's pin order
 NETS = {"Q2": ("c2", "C1", "e2a", "VSS"), "R2E": ("e2a", "OUT", "VSS"), "RC2": ("VDD", "c2", "VSS"),
-        "RSD": ("SREF", "iref", "VSS"), "RISO": ("iref", "sb", "VSS"), "SINK": ("iref", "OUT", "sb", "VSS"),
+        "RSD": ("SREF", "iref", "VSS"), "RISO": ("iref", "sb", "VSS"), "SINK": ("OUT", "OUT", "sb", "VSS"),
+        "QRS": ("iref", "sb", "ers", "VSS"), "RRS": ("ers", "ehs", "VSS"), "RHS": ("ehs", "VSS", "VSS"),
         "CPD": ("c2", "sb"), "CREF": ("iref", "VSS")}
-RESISTORS = ("R2E", "RC2", "RSD", "RISO")
+RESISTORS = ("R2E", "RC2", "RSD", "RISO", "RRS", "RHS")
 
 
 
@@ -75,6 +76,7 @@ def build(block, lna_values, table, build_dir):
     tech = Technology()
     placement = tech.grids["placement"]
     wiring = tech.grids["routing_Metal1_Metal2"]
+    channel = tech.grids["routing_Metal2_Metal3"]  # Metal2 tracks as wiring's, Metal3 rows of their own
     grid_nm = tech.params["grid_nm"]
     dev = tech.params["device"]
     pad = rppd.via_half(wiring)
@@ -90,7 +92,8 @@ def build(block, lna_values, table, build_dir):
     devices.update({name: units[0] for name, units in groups.items()})
     missing = sorted(set(NETS) - set(devices))
     if missing:
-        raise ValueError(f"the block has no {', '.join(missing)}; the layout draws the active pull-down follower")
+        raise ValueError(f"the block has no {', '.join(missing)}; the layout draws the active pull-down follower "
+                         f"with the sink's own reference")
     for name, nets in NETS.items():
         if devices[name].nodes != nets:
             raise ValueError(f"{name} joins {devices[name].nodes}, the layout routes {nets}")
@@ -124,8 +127,9 @@ def build(block, lna_values, table, build_dir):
     q2_meta = pcell.npn13g2(devices["Q2"].size["nx"], pcells)
     layer_names = {tuple(v): (name, purpose) for name, purposes in tech.layermap.items()
                    for purpose, v in purposes.items()}
-    resistors = {name: rppd.device(devices[name].size["w_um"], devices[name].size["l_um"], pcells)
-                 for name in RESISTORS}
+    resistors = {name: rppd.device(devices[name].size["w_um"], devices[name].size["l_um"], pcells,
+                                   devices[name].model) for name in RESISTORS}
+    qrs_meta = pcell.npn13g2(devices["QRS"].size["nx"], pcells)
     arrays = {name: lna_block.draw_array(f"lna_follower_{name.lower()}", groups[name], build_dir, table=table)
               for name in ("CPD", "CREF")}
     design = Design(name="lna_follower", libname="ishlay")
@@ -157,26 +161,28 @@ def build(block, lna_values, table, build_dir):
     # R2E above the sink's left end, the centre of its lower end on a Metal1 track
     r2e = place(rppd.template(resistors["R2E"]), "R2E", placement.mn.top_left(sink), [0, lift("R2E", sy1 + gap)])
 
+    def rows(meta, lowest, name):
+        """The least rise above lowest that puts an npn's collector and base vias on Metal1 tracks, with the two
+        tracks. The collector via keeps the Metal1 and Metal2 spaces to the emitter below it. The base via takes a
+        track at or below the base's centre and keeps them too, so that its cover grows away from the emitter."""
+        template = pcell.native_template(meta, layer_names)
+        collector, base, emitter = (box(template.pins()[pin]) for pin in ("C", "B", "E"))
+        contacts = [box(area["xy"]) for area in meta["areas"]["Metal1"]
+                    if base[3] < area["xy"][0][1] and area["xy"][1][1] < collector[1]]
+        emitter_metal1 = [min(c[1] for c in contacts), max(c[3] for c in contacts)]
+        emitter_space = tech.space("Metal2", emitter[3] - emitter[1])
+        for rise in range(0, tech.metal("Metal1")["pitch"], grid_nm):
+            y = lowest + rise
+            collector_row = wiring.hgrid >= y + max(collector[1], emitter[3] + emitter_space,
+                                                    emitter_metal1[1] + spaces["Metal1"]) + pad
+            base_row = wiring.hgrid <= y + min((base[1] + base[3]) // 2, emitter[1] - emitter_space - pad,
+                                               emitter_metal1[0] - spaces["Metal1"] - pad)
+            if wiring.y[collector_row] <= y + collector[3] - pad and wiring.y[base_row] + pad >= y + base[1]:
+                return template, rise, collector_row, base_row
+        raise ValueError(f"no rise of {name} puts its collector and base vias on Metal1 tracks")
+
     # Q2 above R2E, lifted until its collector and base vias sit on Metal1 tracks
-    # The collector via keeps the Metal1 and Metal2 spaces to the emitter below it. The base via takes a track at
-    # or below the base's centre and keeps them too, so that its cover grows away from the emitter.
-    q2_template = pcell.native_template(q2_meta, layer_names)
-    collector, base, emitter = (box(q2_template.pins()[name]) for name in ("C", "B", "E"))
-    contacts = [box(area["xy"]) for area in q2_meta["areas"]["Metal1"]
-                if base[3] < area["xy"][0][1] and area["xy"][1][1] < collector[1]]
-    emitter_metal1 = [min(c[1] for c in contacts), max(c[3] for c in contacts)]
-    emitter_space = tech.space("Metal2", emitter[3] - emitter[1])
-    lowest = box(r2e.bbox)[3] + gap
-    for rise in range(0, tech.metal("Metal1")["pitch"], grid_nm):
-        y = lowest + rise
-        collector_row = wiring.hgrid >= y + max(collector[1], emitter[3] + emitter_space,
-                                                emitter_metal1[1] + spaces["Metal1"]) + pad
-        base_row = wiring.hgrid <= y + min((base[1] + base[3]) // 2, emitter[1] - emitter_space - pad,
-                                           emitter_metal1[0] - spaces["Metal1"] - pad)
-        if wiring.y[collector_row] <= y + collector[3] - pad and wiring.y[base_row] + pad >= y + base[1]:
-            break
-    else:
-        raise ValueError("no rise of Q2 puts its collector and base vias on Metal1 tracks")
+    q2_template, rise, collector_row, base_row = rows(q2_meta, box(r2e.bbox)[3] + gap, "Q2")
     q2 = place(q2_template, "Q2", placement.mn.top_left(r2e), [0, gap + rise])
     collector, base, emitter = (box(q2.pins[name]) for name in ("C", "B", "E"))
 
@@ -210,8 +216,26 @@ def build(block, lna_values, table, build_dir):
     riso = place(rppd.template(resistors["RISO"]), "RISO", placement.mn.top_left(sink),
                  [riso_x - sx0, lift("RISO", sy1 + gap)])
 
+    # the sink's own reference right of the iref column: QRS, RRS and RHS side by side, each resistor's lower end
+    # on a Metal1 track
+    qrs_x = -(-(iref_x + pad + spaces["Metal2"] + gap) // grid_nm) * grid_nm
+    qrs = place(pcell.native_template(qrs_meta, layer_names), "QRS", placement.mn.top_left(sink), [qrs_x - sx0, gap])
+    # QRS's bars are narrower than a via's pad, so the collector's via stands on the first Metal1 track that keeps
+    # the spaces to the emitter and its cover grows up from the bar, and the base's on the last such track below
+    qrs_c, qrs_b, qrs_e = (box(qrs.pins[name]) for name in ("C", "B", "E"))
+    qrs_metal1 = [box(area["xy"]) for area in qrs_meta["areas"]["Metal1"]]
+    inner = [b for b in qrs_metal1 if qrs_b[3] - box(qrs.bbox)[1] < b[1] and b[3] < qrs_c[1] - box(qrs.bbox)[1]]
+    low_m1, high_m1 = (box(qrs.bbox)[1] + min(b[1] for b in inner), box(qrs.bbox)[1] + max(b[3] for b in inner))
+    emitter_space_rs = tech.space("Metal2", qrs_e[3] - qrs_e[1])
+    collector_row_rs = wiring.hgrid >= max(qrs_c[1], qrs_e[3] + emitter_space_rs, high_m1 + spaces["Metal1"]) + pad
+    base_row_rs = wiring.hgrid <= min(qrs_b[3], qrs_e[1] - emitter_space_rs, low_m1 - spaces["Metal1"]) - pad
+    rrs = place(rppd.template(resistors["RRS"]), "RRS", placement.mn.top_left(sink),
+                [box(qrs.bbox)[2] + gap - sx0, lift("RRS", sy1 + gap)])
+    rhs = place(rppd.template(resistors["RHS"]), "RHS", placement.mn.top_left(sink),
+                [box(rrs.bbox)[2] + gap - sx0, lift("RHS", sy1 + gap)])
+
     # CPD and CREF above the band
-    tallest = max((q2, riso), key=lambda instance: box(instance.bbox)[3])
+    tallest = max((q2, riso, qrs, rrs, rhs), key=lambda instance: box(instance.bbox)[3])
     cpd = place(lna_block.template(arrays["CPD"]), "CPD", placement.mn.top_left(tallest),
                 [cpd_x - box(tallest.bbox)[0], gap])
     cref = place(lna_block.template(arrays["CREF"]), "CREF", placement.mn.bottom_right(cpd), [array_gap, 0])
@@ -227,7 +251,7 @@ def build(block, lna_values, table, build_dir):
     rsd = corner("RSD", cref)
 
     # the block's ring around every device
-    parts = [box(item.bbox) for item in (sink, r2e, q2, riso, cpd, cref, rc2, rsd)]
+    parts = [box(item.bbox) for item in (sink, r2e, q2, riso, cpd, cref, rc2, rsd, qrs, rrs, rhs)]
     inner = [[min(p[0] for p in parts) - ring_margin, min(p[1] for p in parts) - ring_margin],
              [max(p[2] for p in parts) + ring_margin, max(p[3] for p in parts) + ring_margin]]
     ring_template = guard_ring_template(tech)
@@ -337,14 +361,22 @@ def build(block, lna_values, table, build_dir):
     stack(design, tech, "Metal2", "Metal5", sb_stack)
     design.route(grid=wiring, mn=[[sb_column, sink_base_row], [sb_column, wiring.hgrid <= sb_stack[3] - pad]])
 
-    # iref: the reference's column on up between the arrays to RSD's lower end, with RISO and CREF's top plates
+    # the hbt_mirror's own reference joins the outputs: its IREF bus bridged onto the IOUT bus on Metal3
+    iout_pin = box(sink.pins["IOUT"])
+    low_bus, high_bus = sorted((iref_pin, iout_pin), key=lambda b: b[1])
+    rect(design, "Metal3", [max(iref_pin[0], iout_pin[0]), low_bus[3], min(iref_pin[2], iout_pin[2]), high_bus[1]])
+
+    # iref: a column above the sink over the reference's, up between the arrays to RSD's lower end, with RISO,
+    # QRS's collector and CREF's top plates on it
     rsd_row = rppd.track(wiring, rsd.pins["bottom"])
-    design.route(grid=wiring, mn=[[iref_column, wiring.hgrid <= (iref_pin[1] + iref_pin[3]) // 2],
-                                  [iref_column, rsd_row]])
+    riso_low_row = rppd.track(wiring, riso.pins["bottom"])
+    iref_low = min(riso_low_row, collector_row_rs)
+    if wiring.y[iref_low] - pad < sy1:
+        raise ValueError("the iref column would reach into the sink, whose reference column is OUT's")
+    design.route(grid=wiring, mn=[[iref_column, iref_low], [iref_column, rsd_row]])
     cref_stack = top_stack(cref, rsd_row)
     design.route(grid=wiring, mn=[[iref_column, rsd_row], [wiring.vgrid <= cref_stack[0] + pad, rsd_row]],
                  via_tag=[True, False])
-    riso_low_row = rppd.track(wiring, riso.pins["bottom"])
     riso_high_row = rppd.track(wiring, riso.pins["top"])
     design.route(grid=wiring, mn=[[wiring.vgrid <= box(riso.pins["bottom"])[0] + pad, riso_low_row],
                                   [iref_column, riso_low_row]], via_tag=[False, True])
@@ -362,6 +394,52 @@ def build(block, lna_values, table, build_dir):
                             max(rsd_high[2], sx + pad), max(rsd_high[3], wiring.y[sref_row] + pad)])
     sref_line = [sx - pad, wiring.y[sref_row] - pad, sx + pad, oy1]
     rect(design, "Metal2", sref_line)
+
+    # the sink's own reference
+    # Every path leaves QRS on Metal2 from a via on its bar: the collector to the iref column, the emitter to
+    # RRS's lower end, and the base down to a Metal3 line that runs over the iref column and RISO into the sb
+    # column. RRS's upper end reaches RHS's on Metal2, and RHS's lower end drops on Metal1 onto the sink's ring.
+    def landing(end, m, n):
+        """A via on a Metal1 bar or resistor end at column m and Metal1 track n, with the cover over its pad."""
+        design.via(grid=wiring, mn=[m, n])
+        x, y = wiring.x[m], wiring.y[n]
+        rect(design, "Metal1", [min(end[0], x - pad), min(end[1], y - pad), max(end[2], x + pad),
+                                max(end[3], y + pad)])
+        return x, y
+
+    def metal2(x0, y0, x1, y1):
+        rect(design, "Metal2", [min(x0, x1) - pad, min(y0, y1) - pad, max(x0, x1) + pad, max(y0, y1) + pad])
+
+    qrs_columns = list(range(wiring.vgrid >= qrs_c[0] + pad, (wiring.vgrid <= qrs_c[2] - pad) + 1, 2))
+    if len(qrs_columns) < 2:
+        raise ValueError("QRS's collector bar holds fewer than two Metal2 vias")
+    cx, cy = landing(qrs_c, qrs_columns[0], collector_row_rs)
+    metal2(iref_x, cy, cx, cy)
+
+    # the emitter is a Metal2 pad of the PCell's own
+    ey = (qrs_e[1] + qrs_e[3]) // 2 // grid_nm * grid_nm
+    rrs_low, rrs_high, rhs_high = (box(item) for item in (rrs.pins["bottom"], rrs.pins["top"], rhs.pins["top"]))
+    rrs_column = wiring.vgrid >= (rrs_low[0] + rrs_low[2]) // 2
+    rx, ry = landing(rrs_low, rrs_column, rppd.track(wiring, rrs.pins["bottom"]))
+    metal2(qrs_e[2] - pad, ey, rx, ey)
+    metal2(rx, ey, rx, ry)
+
+    _, rty = landing(rrs_high, rrs_column, rppd.track(wiring, rrs.pins["top"]))
+    hx, hy = landing(rhs_high, wiring.vgrid >= (rhs_high[0] + rhs_high[2]) // 2, rppd.track(wiring, rhs.pins["top"]))
+    metal2(rx, rty, rx, hy)
+    metal2(rx, hy, hx, hy)
+
+    rhs_low = box(rhs.pins["bottom"])
+    ring_under = sink_metal["Metal1"] & kdb.Region(kdb.Box(rhs_low[0], sy1 - 2 * ring_width, rhs_low[2], sy1))
+    if ring_under.is_empty():
+        raise ValueError("no Metal1 of the sink's ring lies under RHS's lower end")
+    rect(design, "Metal1", [rhs_low[0], ring_under.bbox().top - ring_width // 2, rhs_low[2], rhs_low[3]])
+
+    bx_rs, by_rs = landing(qrs_b, qrs_columns[0], base_row_rs)
+    base_line = channel.hgrid <= by_rs - pad
+    metal2(bx_rs, by_rs, bx_rs, channel.y[base_line])
+    design.via(grid=channel, mn=[qrs_columns[0], base_line])
+    design.route(grid=channel, mn=[[sb_column, base_line], [qrs_columns[0], base_line]], via_tag=[True, False])
 
     # VSS: the ring's lower side and the sink's Metal3 strap on one rail along the bottom edge, CREF's bottom
     # plates to its tie, and both arrays' ties to the ring
@@ -406,12 +484,14 @@ def build(block, lna_values, table, build_dir):
     # EXPORT
     natives = {meta["cell"]: meta["gds"] for meta in resistors.values()}
     natives.update({report["cell"]: report["gds"] for report in arrays.values()})
-    natives.update({q2_meta["cell"]: q2_meta["gds"], "hbt_mirror": sink_report["gds"]})
+    natives.update({q2_meta["cell"]: q2_meta["gds"], qrs_meta["cell"]: qrs_meta["gds"],
+                    "hbt_mirror": sink_report["gds"]})
     writer = GdsWriter(tech, natives)
     top = writer.write_design(design, "lna_follower")
     writer.write(Path(build_dir) / "gds" / "lna_follower.gds")
     outline = top.bbox()
-    cells = {"Q2": q2_meta["cell"], "SINK": "hbt_mirror", **{name: meta["cell"] for name, meta in resistors.items()}}
+    cells = {"Q2": q2_meta["cell"], "QRS": qrs_meta["cell"], "SINK": "hbt_mirror",
+             **{name: meta["cell"] for name, meta in resistors.items()}}
     cells.update({unit.name: arrays[group]["cell"] for group, units in groups.items() for unit in units})
     report = {"cell": "lna_follower", "bbox_nm": [[outline.left, outline.bottom], [outline.right, outline.top]],
               "area_um2": outline.width() * outline.height() / 1e6,

@@ -52,7 +52,7 @@ def test_netlist_sizes_are_the_functions():
             if device.model in lna_devices.PRIMITIVES:
                 assert sizes == {}
                 continue
-            fixed = {"rppd": {"b": 0}, "rsil": {"b": 0},
+            fixed = {"rppd": {"b": 0}, "rsil": {"b": 0}, "rhigh": {"b": 0},
                      "npn13G2": {"le": lna_devices.NPN_LE_UM, "we": lna_devices.NPN_WE_UM}}.get(device.model, {})
             wanted = {keys[key]: value for key, value in device.size.items()} | fixed
             assert sizes == pytest.approx(wanted, abs=5e-4), device.name
@@ -194,3 +194,80 @@ def test_block_table_of_the_lna_notes_names_each_block_and_its_ports():
     assert [name for name, _ in rows] == [cell for _, cell, _ in lna_devices.TOP] == list(blocks)
     for name, ports in rows:
         assert tuple(ports.split()) == blocks[name].ports, name
+
+
+# THE SINK'S OWN REFERENCE AND ITS PTAT SHARE
+def sink_values(**follower):
+    values = params.lna(params.load(params.LNA_PARAMS))
+    values["follower"] = {name: value for name, value in values["follower"].items()
+                          if name not in ("ptat_share", "ref_rhigh_ohm")} | follower
+    return values
+
+
+def by_name(devices):
+    return {device.name: device for device in devices}
+
+
+def test_ptat_share_splits_the_reference_between_the_cores():
+    """A 0.6 share: MPSP on Q1's core carries 0.6 of the reference over that core's current and MPS on the sink's
+    core 0.4 over its own, each as wide as its ratio times the core's 16 um device, to a grid step a finger."""
+    values = sink_values(ptat_share=0.6)
+    found = by_name(lna_devices.bias(values).devices)
+    out, core, sink = values["follower"], values["core"], values["sink_core"]
+    for name, share, i_ua, gate in (("MPSP", 0.6, core["i_ua"], "pg"), ("MPS", 0.4, sink["i_ua"], "pgS")):
+        hand = out["sink_ref_ma"] * share / (i_ua * 1e-3) * out["mirror_scale"] * core["pmos_w_um"]
+        assert found[name].nodes == ("SREF", gate, "VDD", "VDD")
+        assert found[name].size["w_um"] == pytest.approx(hand, abs=0.01 * found[name].size["ng"])
+    alone = by_name(lna_devices.bias(sink_values()).devices)
+    assert "MPSP" not in alone and alone["MPS"].nodes[1] == "pgS"
+
+
+def test_ptat_share_without_a_sink_core_fails():
+    values = sink_values(ptat_share=0.5)
+    del values["sink_core"]
+    values["q1"].pop("threshold_share", None)
+    with pytest.raises(params.ParamError, match="ptat_share needs"):
+        lna_devices.bias(values)
+
+
+def test_own_reference_joins_the_mirrors_reference_to_its_outputs():
+    mirror = params.hbt_mirror(params.load(params.PARAMS))
+    found = by_name(lna_devices.follower(sink_values(ref_rhigh_ohm=2200.0), mirror).devices)
+    assert found["SINK"].nodes == ("OUT", "OUT", "sb", "VSS")
+    assert found["QRS"].nodes == ("iref", "sb", "ers", "VSS") and found["QRS"].size == {"nx": mirror.nx}
+    assert found["RRS"].size == {"w_um": mirror.w_um, "l_um": mirror.l_um}
+    assert found["RHS"].model == "rhigh" and found["RHS"].nodes == ("ehs", "VSS", "VSS")
+    plain = by_name(lna_devices.follower(sink_values(), mirror).devices)
+    assert plain["SINK"].nodes == ("iref", "OUT", "sb", "VSS") and not {"QRS", "RRS", "RHS"} & set(plain)
+
+
+@pytest.mark.parametrize("name, value, words", [
+    ("ptat_share", 1.2, "from 0 to 1"), ("ptat_share", True, "from 0 to 1"), ("ref_rhigh_ohm", 0, "positive"),
+    ("ref_rhigh_ohm", "2200", "positive"),
+])
+def test_sink_reference_entries_are_checked(name, value, words):
+    table = params.load(params.LNA_PARAMS)
+    table["follower"][name] = value
+    with pytest.raises(params.ParamError, match=f"{name} must be .*{words}"):
+        params.lna(table)
+
+
+@pytest.mark.parametrize("units", [1, 2])
+def test_pair_units_repeat_the_delta_vbe_pair(units):
+    """QA's 2 emitters and QB's three devices of 8 are drawn units times over, so the emitter ratio stays 12."""
+    values = params.lna(params.load(params.LNA_PARAMS))
+    core = {**values["core"], "pair_units": units}
+    found = by_name(lna_devices.delta_vbe_core(core))
+    qa = [d for name, d in found.items() if name.startswith("QA")]
+    qb = [d for name, d in found.items() if name.startswith("QB")]
+    assert len(qa) == units and len(qb) == 3 * units
+    assert sum(d.size["nx"] for d in qb) / sum(d.size["nx"] for d in qa) == 12
+    assert {d.nodes for d in qa} == {("ca", "ca", "VSS", "VSS")}
+
+
+@pytest.mark.parametrize("value", [0, 5, 2.0, True])
+def test_pair_units_that_are_no_count_fail(value):
+    table = params.load(params.LNA_PARAMS)
+    table["core"]["pair_units"] = value
+    with pytest.raises(params.ParamError, match="pair_units must be an integer from 1 to 4"):
+        params.lna(table)

@@ -12,7 +12,7 @@ from ishlay.layout.tech import Technology
 from tests.conftest import ROOT, draw_side_by_side, run
 
 CHANGED_R2E_OHM = 30  # the committed R2E is 20 ohm
-MARKERS = ("EmWind", "PolyRes", "MIM")
+MARKERS = ("EmWind", "PolyRes", "MIM", "nSD")  # nSD marks an rhigh body among the PolyRes ones
 
 
 def generate(build, *options):
@@ -40,8 +40,8 @@ def drawn(tmp_path_factory):
 # LAYOUT READER
 def placed_devices(build):
     """(model, size) of every device that the follower places, read from its GDS: the Nx of an npn13G2 from its
-    emitter windows, w and l in nm of an rppd from its body, each cap_cmim unit's MIM, and the sink's ratio from
-    the report of the hbt_mirror that it places."""
+    emitter windows, w and l in nm of an rppd or rhigh from its body (rhigh where nSD covers it), each cap_cmim
+    unit's MIM, and the sink's ratio from the report of the hbt_mirror that it places."""
     tech = Technology()
     layout = kdb.Layout()
     layout.read(str(build / "gds" / "lna_follower.gds"))
@@ -66,7 +66,7 @@ def placed_devices(build):
         else:
             assert len(shapes["PolyRes"]) == 1, f"{cell.name} holds no single device body"
             body = shapes["PolyRes"][0].bbox()
-            found.append(("rppd", (body.width(), body.height())))
+            found.append(("rhigh" if shapes["nSD"] else "rppd", (body.width(), body.height())))
     return sorted(found)
 
 

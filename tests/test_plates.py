@@ -191,10 +191,20 @@ def test_s11_fails_without_ngspice(tmp_path):
 
 
 def test_s11_fails_on_a_singular_matrix(tmp_path):
+    """Two voltage sources of different values on one node leave no operating point."""
     path = tmp_path / "lna.spice"
-    path.write_text(STANDIN.replace("RC RFIN n3 1m", "CC RFIN n3 1p"))
+    path.write_text(STANDIN.replace("RC RFIN n3 1m", "RC RFIN n3 1m\nVA n3 VSS 1\nVB n3 VSS 2"))
     with pytest.raises(plates.PlatesError, match="ngspice failed"):
         plates.s11_with_plates(path, HAND, solve.SECTIONS["tt"], 27.0, 2.5)
+
+
+def test_s11_with_a_node_held_by_a_capacitor_alone(tmp_path):
+    """The deck's 1e12 ohm from every node to ground gives a node that a capacitor alone holds an operating
+    point, as signoff's runs do; without it ngspice stopped on a singular matrix."""
+    path = tmp_path / "lna.spice"
+    path.write_text(STANDIN.replace("RC RFIN n3 1m", "CC RFIN n3 1p"))
+    found = plates.s11_with_plates(path, HAND, solve.SECTIONS["tt"], 27.0, 2.5)
+    assert math.isfinite(found.with_db)
 
 
 @pytest.mark.parametrize("rows, message", [

@@ -312,12 +312,12 @@ def test_lna_netlist_holds_only_kit_devices_and_own_cells():
         if line.strip() and not line.startswith("*"):
             assert line.startswith("X") and " m=" not in line, line
             name = next(word for word in line.split()[1:] if not re.match(r"^[A-Za-z]\w*$", word) is None
-                        and word in ("npn13G2", "rppd", "rsil", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos",
+                        and word in ("npn13G2", "rppd", "rsil", "rhigh", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos",
                                      "hbt_array", "hbt_mirror"))
             kinds[name] = kinds.get(name, 0) + 1
     assert {"npn13G2", "rppd", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos", "hbt_array", "hbt_mirror"} <= set(kinds)
-    assert set(kinds) <= {"npn13G2", "rppd", "rsil", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos", "hbt_array",
-                          "hbt_mirror"}
+    assert set(kinds) <= {"npn13G2", "rppd", "rsil", "rhigh", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos",
+                          "hbt_array", "hbt_mirror"}
     # one start-up NMOS a core, and the threshold core's own MN
     table = params.load(params.LNA_PARAMS)
     nmos = 1 + (2 if table.get("sink_core", {}).get("kind") == "threshold" else 1 if "sink_core" in table else 0)
@@ -514,3 +514,130 @@ def test_node_rule_and_device_rule_in_both_orders():
     assert node - devices == pytest.approx(drop / 1.4e-3, abs=10)
     plan_d, choices_d, _ = headroom_case({"sink_vce_least_v": 0.5 - drop})
     assert solve.load_resistor(plan_d, choices_d, corners) == node
+
+
+# SUPPLY AT THE CROSSING
+LOAD = {"ic1": 1.2, "replica": 20, "i_core": 0.027, "cores": 2, "ru_ohm": 250000.0, "sink_core": 0.027}
+
+
+def test_sink_allowance_by_hand():
+    """6 mA less Q1 with its replica, the cores at 2.25 times their current (Q1's core at 1.1, the sink's at 1.3),
+    the start-ups' RU at 2.625 V, then the part of the rest that the sink's outputs take at a gain of 14 (14 of
+    every 15 parts), referred back to tt and 27 C through the sink's law of 1.25."""
+    first = 1.2 * 1.05 * 1.2 + 2.25 * 0.027 * 1.1 + 2 * 2.625 / 250000.0 * 1e3
+    rest = 6.0 - first - 2.25 * 0.027 * 1.3
+    hand = rest / 1.25 * 14 / 15
+    assert solve.sink_allowance(6.0, LOAD, 1.2, 1.1, 1.3, 1.25, 14, 2.625) == pytest.approx(hand, rel=1e-12)
+
+
+def test_sink_allowance_with_a_larger_gain_leaves_the_sink_more():
+    """At a gain of 42 the reference takes one part in 43 instead of one in 15."""
+    fourteen = solve.sink_allowance(5.8, LOAD, 1.2, 1.1, 1.3, 1.25, 14, 2.625)
+    forty_two = solve.sink_allowance(5.8, LOAD, 1.2, 1.1, 1.3, 1.25, 42, 2.625)
+    assert forty_two / fourteen == pytest.approx((42 / 43) / (14 / 15), rel=1e-12)
+
+
+def test_sink_allowance_falls_as_the_sink_law_rises():
+    low = solve.sink_allowance(5.8, LOAD, 1.2, 1.1, 1.3, 1.30, 14, 2.625)
+    high = solve.sink_allowance(5.8, LOAD, 1.2, 1.1, 1.3, 1.25, 14, 2.625)
+    assert low < high
+
+
+@pytest.mark.parametrize("budget", [
+    [(3.2, ("fast", 85.0, 2.625)), (2.9, ("cross_slow", 85.0, 2.625))],
+    [(2.9, ("cross_slow", 85.0, 2.625)), (3.2, ("fast", 85.0, 2.625))],
+])
+def test_least_allowance_in_either_order(budget):
+    assert solve.least_allowance(budget) == (2.9, ("cross_slow", 85.0, 2.625))
+
+
+def test_least_allowance_of_nothing_fails():
+    with pytest.raises(solve.SizingError, match="no point"):
+        solve.least_allowance([])
+
+
+@pytest.mark.parametrize("value", ["-0.1", '"0.2"', "true"])
+def test_crossing_margin_that_is_not_a_margin_fails(tmp_path, value):
+    path = changed_attempt(tmp_path, "crossing_budget", "idd_crossing_ma = 0.2", f"idd_crossing_ma = {value}")
+    with pytest.raises(solve.SizingError, match="idd_crossing_ma"):
+        solve.attempt(path)
+
+
+def test_crossing_core_law_reads_the_kit_sections(monkeypatch):
+    """The crossing's core runs take the slow MOS and HBT sections with the fast resistor and capacitor ones, at
+    both supplies and both temperature ends."""
+    seen = []
+
+    def fake(body, sections, vdd, temp, where):
+        seen.append((sections, vdd, temp))
+        return 0.03
+
+    monkeypatch.setattr(solve, "core_body", lambda core, writer: [])
+    monkeypatch.setattr(solve, "core_current", fake)
+    found = solve.crossing_currents({}, None, (2.375, 2.625))
+    assert set(found) == {(-40.0, 2.375), (-40.0, 2.625), (85.0, 2.375), (85.0, 2.625)}
+    assert {entry[0] for entry in seen} == {("mos_ss", "res_bcs", "cap_bcs", "hbt_wcs")}
+
+
+# THE SINK'S OWN REFERENCE
+def test_rhigh_length_by_hand():
+    # (2200 - 2 x 80 / 6) x (6 - 0.04) / 1360 = 9.5246 um, on the 5 nm grid
+    assert rppd.rhigh_length_um(2200, 6.0) == pytest.approx(9.525)
+    assert rppd.rhigh_sheet() == 1360.0
+    assert rppd.rhigh_sheet("res_bcs") == 1020.0 and rppd.rhigh_sheet("res_wcs") == 1700.0
+    with pytest.raises(rppd.RppdError, match="rhigh"):
+        rppd.rhigh_length_um(10.0, 6.0)
+
+
+def follower_choices(**extra):
+    return {"nx": 8, "r2e_ohm": 20.0, "riso_ohm": 2000.0, "sdrop_ohm": 2000.0, "cref_pf": 2.0, "cout_pf": 4.0,
+            **extra}
+
+
+def test_sink_gain_by_hand():
+    """The gain of the sink with its own reference against a degenerated mirror by hand: each output carries the
+    reference's current times (R_unit + RHS + re) / (R_unit + re), less VT ln of that ratio over R_unit, and the
+    fifteen outputs add. Within 5 %, which a factor of two, a unit too many or a swapped ratio misses."""
+    sys.path.insert(0, str(ROOT / "cells"))
+    import write_netlists
+
+    gain = solve.mirror_gain(follower_choices(ref_rhigh_ohm=2200.0), write_netlists, LIBS, 27.0)
+    unit = solve.unit_resistor()
+    rhs = rppd.rhigh_sheet() * rppd.rhigh_length_um(2200, 6.0) / 5.96 + 2 * rppd.rhigh_contact_ohm_um() / 6.0
+    ratio = (unit + rhs) / unit
+    vt = model.K * 300.15 / model.Q
+    per_unit = ratio - vt * math.log(ratio) / (0.08e-3 * unit)
+    assert gain == pytest.approx(15 * per_unit, rel=0.05)
+
+
+def test_sink_gain_without_an_own_reference_fails():
+    sys.path.insert(0, str(ROOT / "cells"))
+    import write_netlists
+
+    with pytest.raises(solve.SizingError, match="no reference of its own"):
+        solve.mirror_gain(follower_choices(), write_netlists, LIBS, 27.0)
+
+
+@pytest.mark.parametrize("change, words", [
+    (("ptat_share = 0.6", "ptat_share = 1.5"), "ptat_share"),
+    (("ptat_share = 0.6", "ptat_share = true"), "ptat_share"),
+    (("ref_rhigh_ohm = 2200.0", "ref_rhigh_ohm = -5.0"), "ref_rhigh_ohm"),
+    (("ref_rhigh_ohm = 2200.0", 'ref_rhigh_ohm = "2200"'), "ref_rhigh_ohm"),
+])
+def test_sink_reference_choice_that_is_garbled_fails(tmp_path, change, words):
+    with pytest.raises(solve.SizingError, match=words):
+        solve.attempt(changed_attempt(tmp_path, "sink_reference2", *change))
+
+
+def test_ptat_share_without_a_sink_core_fails_in_the_attempt(tmp_path):
+    with pytest.raises(solve.SizingError, match="ptat_share needs"):
+        solve.attempt(changed_attempt(tmp_path, "ptat_reference", "[follower]\n", "[follower]\nptat_share = 0.5\n"))
+
+
+@pytest.mark.parametrize("own, units", [({}, 14), ({"ref_rhigh_ohm": 2200.0}, 15)])
+def test_sink_units_and_unit_current(own, units):
+    """With its own reference the hbt_mirror's reference is a fifteenth output, and a unit carries the sink over
+    fifteen; without it a unit carries the reference current."""
+    plan = {"follower": own, "sink_ma": 3.0, "sink_ref_ma": 0.2}
+    assert solve.sink_units(own) == units
+    assert solve.unit_ma(plan) == pytest.approx(3.0 / 15 if own else 0.2)

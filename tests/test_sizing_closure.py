@@ -3,7 +3,7 @@ import pytest
 import ishlay.sizing.__main__ as sizing
 from ishlay.sizing import plates, solve
 
-ROWS = {"s11": -10.0, "vce": 1.5}
+ROWS = {"s11": -10.0, "vce": 1.5, "idd": 6.0}
 CORNERS = {"tt": 2.5, "slow": 2.375, "fast": 2.625}
 
 
@@ -18,15 +18,21 @@ def seen_with(q1, sink):
             "xdut.xbias.xqb0": [(1.4, "fast", -40.0)]}
 
 
-def run_closure(monkeypatch, rounds, plates_on=True):
-    """The closure against rounds of (Q1's least VCE, the sink's, S11 with the plates) in place of the sizing and
-    ngspice, with the offsets that each round was sized with."""
+def run_closure(monkeypatch, rounds, plates_on=True, crossing=None, bound=("cross_slow", 85.0, 2.625)):
+    """The closure against rounds of (Q1's least VCE, the sink's, S11 with the plates and, where the attempt budgets
+    the crossing with the margin crossing, the supply there) in place of the sizing and ngspice, with the offsets
+    that each round was sized with."""
     asked = []
-    state = {"round": 0}
+    state = {"round": 0, "supply": 0}
 
-    def fake_solve(choices, rows, corners, writer, offset, s11_offset):
-        asked.append((dict(offset), s11_offset))
-        return {}
+    def fake_solve(choices, rows, corners, writer, offset, s11_offset, idd_offset=0.0):
+        asked.append((dict(offset), s11_offset, idd_offset))
+        return {"sink_bound": bound}
+
+    def fake_supply(netlist, corners):
+        value = rounds[min(state["supply"], len(rounds) - 1)][3]
+        state["supply"] += 1
+        return (value, 85.0, 2.625)
 
     def fake_vce(netlist, corners):
         return seen_with(*rounds[min(state["round"], len(rounds) - 1)][:2])
@@ -43,7 +49,9 @@ def run_closure(monkeypatch, rounds, plates_on=True):
     monkeypatch.setattr(sizing.params, "hbt_mirror", lambda table: None)
     monkeypatch.setattr(sizing, "drawn_vce", fake_vce)
     monkeypatch.setattr(sizing, "drawn_s11", fake_s11)
-    choices = {"q1": {"vce_least_v": 0.55}, "follower": {"sink_vce_least_v": 0.51}, "margins": {"s11_db": 0.3},
+    monkeypatch.setattr(sizing, "drawn_crossing_supply", fake_supply)
+    margins = {"s11_db": 0.3} if crossing is None else {"s11_db": 0.3, "idd_crossing_ma": crossing}
+    choices = {"q1": {"vce_least_v": 0.55}, "follower": {"sink_vce_least_v": 0.51}, "margins": margins,
                "attempt": {"plates": plates_on}}
     plan, _, _ = sizing.closure(choices, ROWS, CORNERS, Writer, {})
     return plan, asked
@@ -81,6 +89,55 @@ def test_no_plates_no_s11_closure(monkeypatch):
 def test_closure_that_never_holds_fails(monkeypatch):
     with pytest.raises(solve.SizingError, match=f"after {sizing.MAX_ROUNDS} rounds"):
         run_closure(monkeypatch, [(0.40, 0.40, -10.35)])
+
+
+# SUPPLY AT THE CROSSING
+@pytest.mark.parametrize("supply, rounds", [(5.80, 1), (5.75, 1), (5.81, 2), (5.74, 2)])
+def test_crossing_supply_window_edges(monkeypatch, supply, rounds):
+    """The target is 5.8 mA (the row less 0.2 mA), and the drawn supply may land up to 0.05 mA below it."""
+    _, asked = run_closure(monkeypatch, [(0.6, 0.6, -10.35, supply), (0.6, 0.6, -10.35, 5.78)], crossing=0.2)
+    assert len(asked) == rounds
+    if rounds == 2:
+        # too much current takes the model's allowance down, too little lets it up
+        assert (asked[1][2] > 0) == (supply > 5.8)
+
+
+@pytest.mark.parametrize("supply, rounds", [(5.70, 1), (5.81, 2)])
+def test_crossing_supply_where_the_fast_corner_sized_the_sink(monkeypatch, supply, rounds):
+    """Where the fast corner sized the sink, the crossing may draw less than its window, never more."""
+    _, asked = run_closure(monkeypatch, [(0.6, 0.6, -10.35, supply), (0.6, 0.6, -10.35, 5.70)], crossing=0.2,
+                           bound=("fast", 85.0, 2.625))
+    assert len(asked) == rounds
+
+
+def test_no_crossing_margin_no_supply_closure(monkeypatch):
+    _, asked = run_closure(monkeypatch, [(0.6, 0.6, -10.35, 9.0)])
+    assert len(asked) == 1 and asked[0][2] == 0.0
+
+
+def fake_deck(values):
+    found = iter(values)
+
+    def run(lines):
+        value = next(found)
+        return "" if value is None else f"crossing_idd {-value * 1e-3:.6e}\n"
+    return run
+
+
+@pytest.mark.parametrize("values", [(5.1, 5.3, 5.2, 5.0), (5.0, 5.2, 5.3, 5.1)])
+def test_drawn_crossing_supply_is_the_largest_in_either_order(monkeypatch, values):
+    monkeypatch.setattr(sizing.device, "run_kit_deck", fake_deck(values))
+    value, temp, vdd = sizing.drawn_crossing_supply("netlist", CORNERS)
+    assert value == pytest.approx(5.3)
+    points = [(temp, vdd) for temp in (-40.0, 85.0) for vdd in (2.375, 2.625)]
+    assert (temp, vdd) == points[values.index(5.3)]
+
+
+@pytest.mark.parametrize("values", [(5.1, None, 5.2, 5.0), (5.1, -0.2, 5.2, 5.0)])
+def test_drawn_crossing_supply_without_a_current_fails(monkeypatch, values):
+    monkeypatch.setattr(sizing.device, "run_kit_deck", fake_deck(values))
+    with pytest.raises(solve.SizingError, match="no supply current"):
+        sizing.drawn_crossing_supply("netlist", CORNERS)
 
 
 # LEAST AND WORST

@@ -16,15 +16,21 @@ class Segment(NamedTuple):
     top: Pin          # Metal1 area of the upper end
 
 
-def variant(w_um, l_um):
-    """(PCell, parameters, cell name) of the kit's rppd with a w x l body (um)."""
-    return "rppd", {"w": f"{w_um:g}u", "l": f"{l_um:g}u"}, f"rppd_w{round(w_um * 1000)}_l{round(l_um * 1000)}"
+KINDS = ("rppd", "rhigh")  # the kit's poly resistors drawn as one straight PolyRes body between two Metal1 ends
 
 
-def device(w_um, l_um, out_dir):
-    """The kit's rppd with a w x l body (um), checked, with the Metal1 areas of its two ends under "ends"."""
+def variant(w_um, l_um, kind="rppd"):
+    """(PCell, parameters, cell name) of the kit's rppd, or rhigh, with a w x l body (um)."""
+    if kind not in KINDS:
+        raise pcell.PCellError(f"no poly resistor {kind!r}; one of {', '.join(KINDS)}")
+    return kind, {"w": f"{w_um:g}u", "l": f"{l_um:g}u"}, f"{kind}_w{round(w_um * 1000)}_l{round(l_um * 1000)}"
+
+
+def device(w_um, l_um, out_dir, kind="rppd"):
+    """The kit's rppd, or rhigh, with a w x l body (um), checked, with the Metal1 areas of its two ends under
+    "ends"."""
     w_nm, l_nm = round(w_um * 1000), round(l_um * 1000)
-    name, values, cell = variant(w_um, l_um)
+    name, values, cell = variant(w_um, l_um, kind)
     meta = pcell.generate(name, values, cell, out_dir)
 
     bodies = meta["areas"]["PolyRes"]

@@ -131,13 +131,17 @@ def closure(choices, rows, corners, write_netlists, primitives):
     """Sizes the attempt and then reads the drawn netlist. Where Q1 or the sink's outputs fall short of the least
     VCE that the attempt asks, the model's headroom rule is raised by the shortfall. Where the attempt carries the
     plate capacitance, S11 with the plates at the match's points must land within S11_WINDOW_DB below the row less
-    its margin, and the model's S11 target moves by the difference. The attempt is sized again until both hold, at
-    most MAX_ROUNDS times. An attempt that bounds node e2 (sink_least_v) has no VCE closure."""
+    its margin, and the model's S11 target moves by the difference. Where the attempt budgets the supply at the
+    crossing, the drawn netlist's largest supply there must stay below the row less that margin, and within
+    IDD_WINDOW_MA of it where the crossing sized the sink, and the model's allowance moves by the difference. The
+    attempt is sized again until all hold, at most MAX_ROUNDS times. An attempt that bounds node e2 (sink_least_v)
+    has no VCE closure."""
     asked = {"Q1": choices["q1"]["vce_least_v"], "sink": choices["follower"].get("sink_vce_least_v")}
-    offset, s11_offset = {"Q1": 0.0, "sink": 0.0}, 0.0
+    offset, s11_offset, idd_offset = {"Q1": 0.0, "sink": 0.0}, 0.0, 0.0
     target = rows["s11"] - choices["margins"]["s11_db"]
+    crossing = choices["margins"].get("idd_crossing_ma")
     for _ in range(MAX_ROUNDS):
-        plan = solve.solve(choices, rows, corners, write_netlists, offset, s11_offset)
+        plan = solve.solve(choices, rows, corners, write_netlists, offset, s11_offset, idd_offset)
         values = solve.close_bias(plan, choices, write_netlists, primitives, corners["tt"])
         params.lna(values)
         netlist = write_netlists.lna(values, params.hbt_array(primitives), params.hbt_mirror(primitives))
@@ -149,18 +153,52 @@ def closure(choices, rows, corners, write_netlists, primitives):
         if choices["attempt"]["plates"]:
             excess = drawn_s11(netlist, corners) - target
         plan["s11_excess_db"] = excess
-        if all(value <= VCE_TOLERANCE_V for value in short.values()) and -S11_WINDOW_DB <= excess <= 0:
+        over, low = 0.0, False
+        if crossing is not None:
+            plan["drawn_crossing"] = drawn_crossing_supply(netlist, corners)
+            over = plan["drawn_crossing"][0] - (rows["idd"] - crossing)
+            # too little current there counts only where the crossing sized the sink
+            low = over < -IDD_WINDOW_MA and plan.get("sink_bound", ("",))[0] == solve.CROSSING
+        plan["idd_over_ma"] = over
+        if (all(value <= VCE_TOLERANCE_V for value in short.values()) and -S11_WINDOW_DB <= excess <= 0
+                and over <= 0 and not low):
             return plan, values, seen
         offset = {group: offset[group] + max(short.get(group, 0.0), 0.0) for group in offset}
         s11_offset += excess + S11_WINDOW_DB / 2 if excess > 0 or excess < -S11_WINDOW_DB else 0.0
+        idd_offset += over + IDD_WINDOW_MA / 2 if over > 0 or low else 0.0
     raise solve.SizingError(f"after {MAX_ROUNDS} rounds the drawn netlist still leaves "
                             + ", ".join(f"{group} at {least[group][0]:.3f} V" for group in least)
-                            + f" and S11 with the plates {excess:+.2f} dB from its target")
+                            + f", S11 with the plates {excess:+.2f} dB from its target"
+                            + f" and the supply at the crossing {over:+.3f} mA from its target")
 
 
 VCE_TOLERANCE_V = 0.005  # the drawn least VCE may fall this far below what the attempt asks
 S11_WINDOW_DB = 0.1      # how far below its target the drawn S11 with the plates may land
+IDD_WINDOW_MA = 0.05     # how far below its target the drawn supply at the crossing may land
 MAX_ROUNDS = 6
+
+
+def drawn_crossing_supply(netlist_text, corners):
+    """The largest supply current in mA of the drawn netlist at the crossing (solve.CROSSING), over both supplies
+    and both temperature ends, with where it falls: (mA, temp, vdd)."""
+    supplies = (min(corners.values()), max(corners.values()))
+    found = []
+    with tempfile.TemporaryDirectory() as folder:
+        netlist = Path(folder) / "lna.spice"
+        netlist.write_text(netlist_text)
+        for temp in solve.CROSSING_TEMPS:
+            for vdd in supplies:
+                text = device.run_kit_deck(device.kit_header(solve.CROSSING_SECTIONS, temp) + [
+                    f".include {netlist}", f"vsup vdd 0 {vdd:g}", "rsource rfin 0 50", "rload rfout 0 50",
+                    "xdut rfin rfout vdd 0 lna", ".control", "set num_threads=1", "op",
+                    "echo crossing_idd $&i(vsup)", ".endc", ".end", ""])
+                match = re.search(r"^crossing_idd (\S+)$", text, re.M)
+                value = float(match[1]) * -1e3 if match else math.nan
+                if not math.isfinite(value) or value <= 0:
+                    raise solve.SizingError(f"no supply current of the drawn netlist at {solve.CROSSING}, "
+                                            f"{temp:g} C, {vdd:g} V:\n{text[-1500:]}")
+                found.append((value, temp, vdd))
+    return max(found)
 
 
 def drawn_s11(netlist_text, corners):
@@ -202,9 +240,10 @@ def main(argv=None):
         return 2
     print(f"sizing: attempt {choices['attempt']['name']}: {choices['attempt']['idea']}")
     if plan["sink_core_ma"]:
-        print(f"sizing: the sink's own core {plan['sink_core_ma'] * 1e3:.2f} uA at tt, 27 C; its law "
-              + ", ".join(f"{plan['sink_law'][key]:.3f} at {key[0]} {key[1]:g} C" for key in
-                          (("slow", -40.0), ("slow", 85.0), ("fast", 85.0))))
+        print(f"sizing: the sink's own core {plan['sink_core_ma'] * 1e3:.2f} uA at tt, 27 C")
+    print(f"sizing: the sink's law " + ", ".join(f"{plan['sink_law'][key]:.3f} at {key[0]} {key[1]:g} C" for key in
+                                                (("slow", -40.0), ("slow", 85.0), ("fast", 85.0)))
+          + (f", with its own reference's gain of {plan['gain']:.2f} at tt, 27 C" if "gain_law" in plan else ""))
     print(f"sizing: core {plan['i_core_ma'] * 1e3:.2f} uA at tt, 27 C; its law "
           + ", ".join(f"{plan['law'][key]:.3f} at {key[0]} {key[1]:g} C" for key in
                       (("slow", -40.0), ("slow", 85.0), ("fast", 85.0))))
@@ -235,6 +274,14 @@ def main(argv=None):
         print(f"sizing: the model's S11 target moved by {plan['s11_offset_db']:+.2f} dB so that S11 with the plate "
               f"capacitance lands {-plan['s11_excess_db']:.2f} dB below the row less its margin at the match's "
               f"points")
+    bound = plan["sink_bound"]
+    print(f"sizing: the sink is sized from the supply row at {bound[0]}, {bound[1]:g} C, {bound[2]:g} V")
+    if "drawn_crossing" in plan:
+        value, temp, vdd = plan["drawn_crossing"]
+        print(f"sizing: supply of the drawn netlist at {solve.CROSSING} {value:.3f} mA at most ({temp:g} C, "
+              f"{vdd:g} V), against {rows['idd'] - choices['margins']['idd_crossing_ma']:g} mA (the row less "
+              f"{choices['margins']['idd_crossing_ma']:g} mA), the model's allowance moved by "
+              f"{-plan['idd_offset_ma']:+.3f} mA")
     if plan["q1"]["threshold_share"]:
         print(f"sizing: Q1's law, {plan['q1']['threshold_share']:g} of it from the threshold core, "
               + ", ".join(f"{plan['q1_law'][key]:.3f} at {key[0]} {key[1]:g} C" for key in

@@ -355,7 +355,10 @@ def s11_with_plates(netlist_path, plates, sections, temp, vdd, points=51, ngspic
     with tempfile.TemporaryDirectory() as folder:
         for tag, capacitors in (("without", []), ("with", extra)):
             data = Path(folder) / f"s11_{tag}.txt"
+            # 1e12 ohm from every node to ground, as signoff's runs have, lets the operating point converge at
+            # the slow corner and 85 C with the sink's own reference
             deck = device.kit_header(sections, temp) + [
+                ".option rshunt=1e12",
                 f".include {netlist_path}",
                 f"vsup vdd 0 {vdd:g}",
                 "vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50",

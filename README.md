@@ -13,7 +13,7 @@ make          # the main job: builds every technology file, netlist and layout, 
 make test     # the tests
 ```
 
-`make` creates a Python virtual environment in .venv from requirements.txt on its first run. `make build` builds without signing off (the sizing of the LNA included, `make sizing`), `make checks` runs the own layout checks (guard ring, latch-up distance, wide-line spacing, the strip's connectivity with `make check-strip`) on the built cells and the LNA's blocks, the ring check naming the rings that Q1 and the sink need of their own, and the strap resistance check of the hbt_array and of Q1's paths in lna_q1 (`make straps`), `make node-caps` prints the extracted capacitance of the LNA's input and collector nodes beside the sizing model's after a signoff run, `make strip-z0` gives the strip's Z0 and holds its extracted capacitance to the hand value after a signoff run, `make plates-check` holds cells/cmim_plates.toml to the same run's extracted cmim_array, and `make update` copies freshly generated technology files and schematics over the committed ones.
+`make` creates a Python virtual environment in .venv from requirements.txt on its first run. `make build` builds without signing off (the sizing of the LNA included, `make sizing`), `make checks` runs the own layout checks (guard ring, latch-up distance, wide-line spacing, the strip's connectivity with `make check-strip`) on the built cells and the LNA's blocks, the ring check naming the rings that Q1 and the sink need of their own, and the strap resistance check of the hbt_array and of Q1's paths in lna_q1 (`make straps`), `make node-caps` prints the extracted capacitance of the LNA's input and collector nodes beside the sizing model's after a signoff run, `make on-blocks` writes the LNA's top cell over the blocks' extracted netlists of that run for `signoff sim`, `make crossings` runs the LNA's dc bench at the crossings of the transistor and passive corners (signoff/lna_crossings.toml) and fails on a missed row, `make strip-z0` gives the strip's Z0 and holds its extracted capacitance to the hand value after a signoff run, `make plates-check` holds cells/cmim_plates.toml to the same run's extracted cmim_array, and `make update` copies freshly generated technology files and schematics over the committed ones.
 
 ## What the project needs on the machine
 
@@ -61,4 +61,4 @@ The parameters live in cells/primitives.toml, which both the schematic writer (c
 
 ## CI
 
-`.ci/run` installs the Python packages into .venv, builds from source, runs `make checks` and `make test`, runs `signoff run signoff/primitives.toml` whole and then `make strip-z0` and `make plates-check` on its extraction, runs `signoff run signoff/lna.toml` whole and then `make node-caps` on its extraction, prints signoff/pending and fails when the sign-off run ends in FAIL or ERROR, the strip's capacitance misses its hand value or the plate data differ from the extraction.
+`.ci/run` installs the Python packages into .venv, builds from source, runs `make checks` and `make test`, runs `signoff run signoff/primitives.toml` whole and then `make strip-z0` and `make plates-check` on its extraction, runs `signoff run signoff/lna.toml` whole and then `make node-caps` on its extraction and `make crossings`, prints signoff/pending and fails when the sign-off run ends in FAIL or ERROR, a row at the crossings is missed, the strip's capacitance misses its hand value or the plate data differ from the extraction.

@@ -18,6 +18,8 @@ ngspice decks with a title line and their scripts, one bench of the plan at a ti
 | mc_table | mc_table.py (own script, `make mc`), reads spec/values.csv of a Monte Carlo run | yield and worst sample of every row with samples, written into doc/lna.rst |
 | attempt_summary | attempt_summary.py (own script, `make attempt`), reads the signoff sim folders of one sizing attempt | the worst figure of every binding row and where it fell; with `--devices` (`make attempt BENCHES=startup`) each lv MOS's largest voltage during the startup ramps |
 | ground_lead | ground_lead.py (own script, `make ground-lead`), the sp bench with an inductance and 0.1 ohm between the LNA's VSS pin and ground | mu_min with 1 nH and the largest inductance that keeps mu >= 1 at five corners, vss_lead_max_ph |
+| crossings | signoff/lna_crossings.toml (`make crossings`), the dc bench at the crossings cross_slow (lv MOS ss, npn13G2 wcs, rppd and cap_cmim bcs) and cross_fast (the opposite) with `signoff sim` | the own rows idd_crossings, vce_crossings and mos_v_crossings at 2.375 and 2.625 V and -40 and 85 C |
+| on_blocks | on_blocks.py (own script, `make on-blocks`), writes build/onblocks/lna.spice, the schematic's top cell over the blocks' extracted netlists of the last signoff run of the LNA, and a dc deck of the supply alone, for `signoff sim -D cells=build/onblocks -D dc=build/onblocks/dc.sp` | none of its own; the benches' figures on the blocks' extraction |
 | node_caps | node_caps.py (own script, `make node-caps`), reads the blocks' extracted netlists of the last signoff run of the LNA | the extracted capacitance of the input node (both plates of Cin and lna_q1's X1) and of Q1's collector node (lna_q1's and lna_follower's C1), to VSS and to other nets, beside the sizing model's plate capacitance |
 | rppd_mismatch | rppd_mismatch.py (own script, not a signoff bench) | samples, mean_ohm, sigma_pct of one rppd segment over the kit's mismatch library |
 | strip | strip.sp (deck bench of signoff), its length in cells/strip_params.spice; strip_z0.py (own script, `make strip-z0`) runs it on the extracted netlist of a signoff run; strip_field.py (own script, field solution of the cross-section) | strip.c_ff_per_um; c_ff_per_um, l_ph_per_um and z0_ohm of strip_z0.py; c_ff_per_um, l_ph_per_um, z0_ohm and er_eff of strip_field.py |
