@@ -294,9 +294,10 @@ Results, on the LNA schematic.
      - The lead rows name each VDD pin. VSS is the ground plane through
        several pads, as "LNA", section Ground, states, and the largest ground
        inductance that keeps mu above 1 is measured.
-     - benches/ground_lead.py on the committed netlist: with 1 nH and
-       0.1 ohm on VSS mu_min is -0.38 at fast and -40 C, and mu stays at 1
-       or more up to 55 pH (fast, -40 C) to 148 pH (slow, 85 C).
+     - benches/ground_lead.py on the committed netlist (``make
+       ground-lead``, 2026-12-25): with 1 nH and 0.1 ohm on VSS mu_min is
+       -0.46 at fast and -40 C, and mu stays at 1 or more up to 59 pH
+       (fast, -40 C) to 141 pH (slow, 85 C).
        tests/test_ground_lead.py holds the bisection and one run.
    * - 2
      - The halved-mirror fault passes S21
@@ -544,7 +545,8 @@ Release 2 step named under "Covered by" is done.
        printed for every corner and stated in the datasheet.
      - On the schematic, benches/ground_lead.py prints the largest ground
        inductance that keeps mu at 1 or more at five corner and temperature
-       points (55 pH at fast and -40 C to 148 pH at slow and 85 C), and
+       points (59 pH at fast and -40 C to 141 pH at slow and 85 C on the
+       committed netlist, ``make ground-lead`` on 2026-12-25), and
        tests/test_ground_lead.py holds its bisection and one run. Release 2,
        step 8: the ground return estimated from the drawn path, and the
        ground-lead bench run with it.

@@ -755,33 +755,33 @@ output back into the input. benches/ground_lead.py runs the sp bench with an
 inductance and 0.1 ohm between the cell's VSS pin and ground and finds the
 largest inductance that keeps mu at 1 or more from 0.1 to 20 GHz.
 
-.. list-table:: ``.venv/bin/python benches/ground_lead.py`` on the committed netlist (threshold_knee2, reltol 1e-5)
+.. list-table:: ``make ground-lead`` on the committed netlist (sink_reference5), 2026-12-25
    :header-rows: 1
 
    * - corner
      - mu_min with 1 nH
      - largest inductance with mu >= 1
    * - fast, -40 C
-     - -0.39
-     - 70 pH
+     - -0.46
+     - 59 pH
    * - fast, 85 C
-     - -0.32
-     - 98 pH
+     - -0.40
+     - 78 pH
    * - tt, 27 C
-     - -0.29
-     - 109 pH
+     - -0.37
+     - 90 pH
    * - slow, -40 C
-     - -0.28
-     - 121 pH
+     - -0.36
+     - 98 pH
    * - slow, 85 C
-     - -0.17
-     - 168 pH
+     - -0.26
+     - 141 pH
 
-The ground of the LNA must therefore stay below 70 pH (55 pH at the earlier
-point sink_supply), which several down-bonds or bumps in parallel can give
-and a single bond wire cannot. The bisection stops at 1 nH / 2^8, about
-4 pH. Without a lead mu is at least 1.0059 (fast, -40 C), where both
-coupling capacitors make the ports nearly reflective.
+The ground of the LNA must therefore stay below 59 pH, which several
+down-bonds or bumps in parallel can give and a single bond wire cannot. The
+bisection stops at 1 nH / 2^8, about 4 pH. Without a lead mu is at least
+1.0061 (fast, -40 C), where both coupling capacitors make the ports nearly
+reflective.
 
 Crossings
 ---------
@@ -1391,12 +1391,22 @@ point, where power_up's reached 1.526 V.
 Two-tone results
 ~~~~~~~~~~~~~~~~
 
-IIP3 meets its row at all nine points. It is lowest at the slow corner and
--40 C (-4.80 dBm), where Q1's current is 0.84 times its typical value, and
-reads -3.20 dBm at best (fast, 85 C). At the slow corner it is also low at
+On the schematic IIP3 meets its row at all nine points. On the blocks'
+extraction it misses it at the slow corner at -40 and 85 C. On the
+schematic it is lowest at the slow corner and -40 C (-4.80 dBm), where
+Q1's current is 0.84 times its typical value, and reads -3.20 dBm at best
+(fast, 85 C). At the slow corner it is also low at
 85 C (-4.77 dBm), where the sink's output devices sit nearest their knee.
 The figures are those of the signoff run of section Results, and the LNA
-sizing notes give the attempts behind them.
+sizing notes give the attempts behind them. On the blocks' extraction
+(section On the blocks' extraction) the ip3 bench as committed read
+-5.02 dBm at the slow corner and -40 C, -4.78 dBm at 27 C and -5.04 dBm at
+85 C, and the lead_ip3 bench -5.03 dBm at -40 C (``signoff sim
+signoff/lna_crossings.toml ip3 --corner slow`` and ``lead_ip3`` on the
+assembly of ``make on-blocks``, 2026-12-25). The extraction costs IIP3
+about 0.25 dB there, as it costs S21 and the noise figure. On power_up's
+blocks the same runs read -5.04 dBm at -40 C and, with the supply lead,
+-5.03 dBm.
 
 .. list-table:: IIP3, least of the three tone pairs, in dBm, at reltol 1e-5
    :header-rows: 1
@@ -1431,9 +1441,9 @@ Open items
   not, 0.18 dB with lna_q1's wiring and the rest with the follower's and
   the other blocks'. Magic still reads Q1's emitter at 1.2 ohm, where the
   own grid solve reads 0.33 ohm. The next step mends it in the layout first
-  and then in the sizing (less Rdeg paid from IIP3's 0.20 dB, a smaller Cin
-  plate), and decides whether the emitter's extraction needs a 'tool:' row
-  with the grid solve standing in.
+  and then in the sizing (less Rdeg, a smaller Cin plate), and decides
+  whether the emitter's extraction needs a 'tool:' row with the grid solve
+  standing in.
 - S21 keeps 1.12 dB at the slow corner and 85 C and S11 0.67 dB at the fast
   corner and -40 C on the blocks' extraction, before the top cell's
   wiring.
@@ -1446,9 +1456,10 @@ Open items
 - Three fault entries that the schematic does not catch (mirror_half_s11,
   mirror_half_s21, and startup_removed against the startup row, which
   startup_removed_latch catches from the forced start).
-- The thin margins. Beside the noise figure, IIP3 is within 0.20 dB of its
-  row at the slow corner and -40 C, S11 with the plate capacitance within
-  0.35 dB, and mu within 0.006 of 1 at the fast corner and -40 C.
+- The thin margins. Beside the noise figure, IIP3 meets its row by 0.20 dB
+  on the schematic at the slow corner and -40 C and misses it on the
+  blocks' extraction, S11 with the plate capacitance is within 0.35 dB, and
+  mu within 0.006 of 1 at the fast corner and -40 C.
 - IIP3 at the crossing cross_fast, fast transistors against slow passives,
   misses its row on the schematic (section Crossings). The specification
   names no such corner, and power_up missed it there by more.
