@@ -41,10 +41,12 @@ schematic and every row stays pending until the whole LNA is extracted.
      - 0 V
      - also the substrate, see Ground below
 
-Every device is a kit device (npn13G2, rppd, rsil, cap_cmim, sg13_lv_nmos
+Every device is a kit device (npn13G2, rppd, rhigh, cap_cmim, sg13_lv_nmos
 and sg13_lv_pmos) or one of the primitives built from them. Q1 is the hbt_array
 (2 x npn13G2, Nx = 10) and the follower's sink is the hbt_mirror (1:14, with
-its BASE port). The netlist holds no ideal element and no m=, so a capacitor
+its BASE port), whose own reference joins its outputs behind a reference
+device of the sink's own (section Bias). The netlist holds no ideal element
+and no m=, so a capacitor
 is written as equal cap_cmim units of at most 29 um a side, the cmim_array's
 unit.
 
