@@ -350,7 +350,8 @@ The same runs on power_up's blocks, drawn and extracted from the commit
 before the sink's own reference, read S21 0.14 to 0.19 dB lower at these
 points, the noise figure 0.01 dB higher, and S11 the same to 0.01 dB.
 At the nine points of the specification's corners the committed blocks
-meet every row that power_up's met. The noise figure misses its row on
+meet every row of the sp and noise benches that power_up's met. The
+noise figure misses its row on
 both at the slow corner and 85 C and at tt and 85 C (4.60 dB on
 power_up's), and mu stays above 1.006 on both. The supply on the blocks
 reads 5.60 mA at most at cross_slow (2.625 V, 85 C) and 4.82 mA at
@@ -1407,8 +1408,12 @@ sizing notes give the attempts behind them. On the blocks' extraction
 signoff/lna_crossings.toml ip3 --corner slow`` and ``lead_ip3`` on the
 assembly of ``make on-blocks``, 2026-12-25). The extraction costs IIP3
 about 0.25 dB there, as it costs S21 and the noise figure. On power_up's
-blocks the same runs read -5.04 dBm at -40 C and, with the supply lead,
--5.03 dBm.
+blocks the same runs read -5.04 dBm at -40 C, -4.98 dBm at 85 C (run with
+signoff's time-outs tripled, patience = 3, because it ran past 30 minutes)
+and, with the supply lead, -5.03 dBm. At the slow corner and 85 C power_up's blocks
+therefore met the row by 0.02 dB on the bench as committed, and the
+committed blocks miss it by 0.04 dB: the sink's reference costs 0.06 dB of
+IIP3 there on the blocks, 0.03 dB on the schematic.
 
 .. list-table:: IIP3, least of the three tone pairs, in dBm, at reltol 1e-5
    :header-rows: 1

@@ -1069,7 +1069,10 @@ where rppd moves 10 %.
   pair twice (pair_units = 2, QA two devices of 2 emitters and QB six of
   8). The sigma of the supply at the fast corner and 85 C falls to
   0.129 mA and the worst of 300 samples to 5.70 mA, and IIP3 stays at
-  -4.80 dBm. It is the committed point.
+  -4.80 dBm. It is the committed point. On the blocks' extraction IIP3 at
+  the slow corner and 85 C reads 0.06 dB below power_up's, -5.04 against
+  -4.98 dBm (LNA notes, section Two-tone results), a cost well inside the
+  tenth of a listed miss that an attempt may take.
 
 .. list-table:: The crossing attempts against power_up (make attempt and make crossings, 2026-12-25)
    :header-rows: 1
