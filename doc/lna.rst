@@ -523,7 +523,8 @@ Crossings of the corners).
   value at tt and 27 C over the specification's corners, and 1.02 to 1.07
   times its value at the slow corner at the crossing cross_slow, where the
   threshold core alone gave 1.28 to 1.31 (operating points of the committed
-  netlist and of power_up's, LNA sizing notes, section Crossings of the
+  netlist and of power_up's from a study script of ngspice runs on
+  2026-12-25, not kept; LNA sizing notes, section Crossings of the
   corners).
 - The PMOS devices are 16 um by 4 um for a core's unit. The mirror outputs'
   widths follow from the current ratios, with each finger (at most 4 um)

@@ -1022,7 +1022,8 @@ cap_cmim at bcs (cross_slow, LNA notes, section Crossings), power_up drew
 6.53 mA at most (2.625 V and -40 C, ``make crossings`` on 2026-12-25),
 0.53 mA over the supply row. The sink carried 1.28 to 1.31 times its
 current of the slow corner there, and Q1, through its threshold share,
-1.24 times (operating points at 2.375 V, -40 and 85 C).
+1.24 times (operating points at 2.375 V, -40 and 85 C, from a study
+script of ngspice runs, not kept).
 
 Every current of the LNA is a voltage of its transistors over rppd. The
 slow corner and cross_slow differ in the passives alone, so such a current
@@ -1057,24 +1058,28 @@ where rppd moves 10 %.
   0.191 mA, and the worst of 300 samples there read 5.98 mA (``signoff sim
   signoff/lna.toml dc --corner fast --samples 300``). Over 60 samples the
   supply followed the PTAT core's voltage across RP with a correlation of
-  0.97, whose sigma was 4.5 %, where the threshold core's was 0.8 %. The
+  0.97, whose sigma was 4.5 %, where the threshold core's was 0.8 % (the
+  same ``signoff sim`` at 85 C on a copy of the dc deck that also printed
+  the cores' voltages, not kept). The
   PTAT share brings the delta-VBE pair's mismatch into the sink.
 - sink_reference3 keeps 1.0 mA of supply margin at the fast corner instead
   of 0.8 mA. The smaller sink gave its headroom to RL (520 ohm), and IIP3
   fell to -5.04 dBm at the slow corner and 85 C, so it was left out.
 - sink_reference4 holds RL at 500 ohm as well (rl_most_ohm). IIP3 reads
   -4.85 dBm, 0.03 dB below power_up's, and the supply 5.17 mA at the fast
-  corner and 85 C, with the same sigma as sink_reference2.
+  corner and 85 C. Its spread with mismatch was not run; its PTAT share
+  and pair are sink_reference2's.
 - sink_reference5 keeps sink_reference2's sizing and draws the PTAT core's
   pair twice (pair_units = 2, QA two devices of 2 emitters and QB six of
   8). The sigma of the supply at the fast corner and 85 C falls to
-  0.129 mA and the worst of 300 samples to 5.70 mA, and IIP3 stays at
+  0.129 mA and the worst of 300 samples to 5.70 mA (``make mc``,
+  2026-12-25, LNA notes, section Monte Carlo), and IIP3 stays at
   -4.80 dBm. It is the committed point. On the blocks' extraction IIP3 at
   the slow corner and 85 C reads 0.06 dB below power_up's, -5.04 against
   -4.98 dBm (LNA notes, section Two-tone results), a cost well inside the
   tenth of a listed miss that an attempt may take.
 
-.. list-table:: The crossing attempts against power_up (make attempt and make crossings, 2026-12-25)
+.. list-table:: The crossing attempts against power_up (make attempt and make crossings, 2026-12-25; power_up's from signoff sim of its netlist at the same points)
    :header-rows: 1
 
    * - attempt
